@@ -1,0 +1,78 @@
+# ==============================================================================
+# Makefile  netlists, layouts, benches and tests
+# ==============================================================================
+PYTHON       ?= .venv/bin/python
+JOBS         ?= 2
+KIT_KLAYOUT  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+SIZES        := 1 4 5
+
+SOURCES      := design/lpf.json $(wildcard coast_sizer/*.py coast_sizer/*/*.py)
+NETLISTS     := build/cells/gm_cell.spice $(SIZES:%=build/cells/gm_cell_n%.spice)
+LAYOUTS      := build/gds/gm_cell.gds $(SIZES:%=build/gds/gm_cell_n%.gds)
+KLAYOUT_RUN  := KLAYOUT_PATH=$(KIT_KLAYOUT) KLAYOUT_PYTHONPATH=$(CURDIR) klayout -zz
+
+.PHONY: all setup build netlists layouts extract benches test pending clean
+
+all: build benches
+
+# ------------------------------------------------------------------------------
+# Python environment
+# ------------------------------------------------------------------------------
+BASE_PYTHON ?= python3.11
+
+setup: .venv/installed
+
+.venv/installed: pyproject.toml
+	$(BASE_PYTHON) -m venv .venv
+	.venv/bin/pip install --quiet --disable-pip-version-check -e ".[test]"
+	touch $@
+
+build: netlists layouts
+
+# ------------------------------------------------------------------------------
+# Netlists
+# ------------------------------------------------------------------------------
+netlists: $(NETLISTS)
+
+$(NETLISTS): | .venv/installed
+
+build/cells/gm_cell.spice: $(SOURCES)
+	$(PYTHON) -m coast_sizer.cli netlist --out $@
+
+build/cells/gm_cell_n%.spice: $(SOURCES)
+	$(PYTHON) -m coast_sizer.cli netlist --n $* --name gm_cell_n$* --out $@
+
+# ------------------------------------------------------------------------------
+# Layouts
+# ------------------------------------------------------------------------------
+layouts: $(LAYOUTS)
+
+build/gds/gm_cell.gds: layout/gm_cell.py $(SOURCES)
+	@mkdir -p $(@D)
+	$(KLAYOUT_RUN) -rd out=$@ -r layout/gm_cell.py
+
+build/gds/gm_cell_n%.gds: layout/gm_cell.py $(SOURCES)
+	@mkdir -p $(@D)
+	$(KLAYOUT_RUN) -rd out=$@ -rd n=$* -rd name=gm_cell_n$* -r layout/gm_cell.py
+
+# ------------------------------------------------------------------------------
+# Extraction, benches and tests
+# ------------------------------------------------------------------------------
+extract: build
+	signoff extract signoff/lpf.toml gm_cell
+
+benches: extract
+	$(PYTHON) -m coast_sizer.cli characterise --jobs $(JOBS) --mismatch tt,ss
+	$(PYTHON) -m coast_sizer.cli characterise --jobs $(JOBS) --mismatch tt,ss \
+	    --netlist build/extracted/gm_cell.spice --view extracted
+
+test: extract
+	$(PYTHON) -m pytest -q
+	signoff run signoff/lpf.toml -j $(JOBS)
+
+pending:
+	@echo "signoff/pending, the items not met or not built yet:"
+	@cat signoff/pending
+
+clean:
+	rm -rf build

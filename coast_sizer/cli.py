@@ -1,0 +1,77 @@
+# ==============================================================================
+# cli.py  coast-sizer command line
+# ==============================================================================
+import argparse
+import shlex
+import sys
+from pathlib import Path
+
+from coast_sizer import cellbench, kit, spice
+from coast_sizer import design as design_file
+from coast_sizer.filter import emit
+
+
+def _netlist(args):
+    design = design_file.load(args.design)
+    path = emit.write_gm_cell(design, args.out, n=args.n, name=args.name)
+    print(f"wrote {path}")
+
+
+def _characterise(args):
+    design = design_file.load(args.design)
+    corners = kit.corners(args.corners_file)
+    if args.corners:
+        unknown = set(args.corners) - set(corners)
+        if unknown:
+            raise design_file.DesignError(f"unknown corner {', '.join(sorted(unknown))}")
+        corners = {name: corners[name] for name in args.corners}
+    mismatch = [name for name in args.mismatch if name in corners]
+    folder = Path(args.out) / args.view
+    figures, checks = cellbench.characterise(
+        design, args.netlist, corners, folder, workers=args.jobs, mismatch_corners=mismatch,
+        seeds=range(1, args.samples + 1), vcm_in=args.vcmi)
+    command = "coast-sizer " + shlex.join(args.argv)
+    report = cellbench.write_report(Path(args.out) / f"gm_cell_{args.view}.md",
+                                    f"gm_cell on the {args.view} netlist", figures, checks, command)
+    for check in checks:
+        print(f"{'pass' if check.passed else 'MISS'}  {check.name}: {check.measured:.4g} "
+              f"(expected {check.expected:.4g}, {check.limit})")
+    print(f"wrote {report}")
+    return 0 if all(check.passed for check in checks) else 1
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="coast-sizer")
+    parser.add_argument("--design", default="design/lpf.json")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    netlist = commands.add_parser("netlist", help="write the gm_cell schematic netlist")
+    netlist.add_argument("--out", required=True)
+    netlist.add_argument("--n", type=int, default=None, help="override N, for layout test cells")
+    netlist.add_argument("--name", default="gm_cell")
+    netlist.set_defaults(run=_netlist)
+
+    bench = commands.add_parser("characterise", help="run the gm_cell benches against the cell model")
+    bench.add_argument("--netlist", default="cells/gm_cell.spice")
+    bench.add_argument("--view", default="schematic", help="name of the netlist's view, for the report")
+    bench.add_argument("--corners-file", default=str(kit.LIMITS))
+    bench.add_argument("--corners", type=lambda text: text.split(","), default=None)
+    bench.add_argument("--mismatch", type=lambda text: text.split(",") if text else [], default=["tt"],
+                       help="corners with a mismatch run, comma separated")
+    bench.add_argument("--samples", type=int, default=50)
+    bench.add_argument("--vcmi", type=float, default=None, help="input common mode, volts")
+    bench.add_argument("--jobs", type=int, default=2)
+    bench.add_argument("--out", default="build/characterise")
+    bench.set_defaults(run=_characterise)
+
+    args = parser.parse_args(argv)
+    args.argv = list(sys.argv[1:] if argv is None else argv)
+    try:
+        return args.run(args) or 0
+    except (design_file.DesignError, cellbench.BenchError, spice.SimulationError) as error:
+        print(f"coast-sizer: {error}", file=sys.stderr)
+        return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,184 @@
+=====================================
+Design Review of the Baseband Filter
+=====================================
+
+1 Scope
+=======
+
+The plan of the I/Q filter was reviewed before design work by reviewers who
+were given only the requirements and the plan. They worked concrete cases
+through it and reported faults that they could show. A second reading of the
+plan and the specification added cases C1 to C4, which were found by reading
+only. Each finding is kept below with its failing case, its severity, the fix
+or the reason for none, and the test or run that covers it. A finding whose
+part is not built yet names the step of the plan that will carry its test.
+
+2 Findings of the first review
+==============================
+
+The table below holds the findings R1 to R9.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A floating trim unit of two halves gives the same differential
+       capacitance with its middle node grounded or not, so every code
+       gives the untrimmed corner (817 kHz at ss, 1247 kHz at ff). Switches
+       at the outputs measured 17 kΩ at ss against a bound of 358 Ω.
+     - high
+     - Each unit is two MIM halves from the outputs to inner nodes that
+       sg13_hv_nmos switches pull to VSS, with the source at VSS.
+     - Not built yet. The cap_array bench of step 4 measures every code at
+       tt, ss and ff (each step within 10 % of the LSB) and the largest
+       switch's resistance at ss.
+   * - R2
+     - Referring every cell's noise with a flat weight gives 104 µVrms where
+       the node weights give 127.7 µVrms at 27 °C and 147 µVrms at ss, so
+       the noise rows fail at ss and the sizer would miss its own proof.
+     - high
+     - The sizer refers each cell with its node's transfer, at the ss rppd
+       value, with flicker noise, and aims at 125 µVrms at ss.
+     - Cell level now: the gm_cell noise density at 100 kHz agrees with
+       4kT(Re + VT/It) within 20 % in CI (``test_gm_cell_benches``). The
+       sizer's 127.7 µVrms unit test and the ideal-channel comparison come
+       with step 3, the noise bench at ss with step 5.
+   * - R3
+     - Node 1 of a biquad carries three cells, so its load supplies three
+       times the current of a single cell and its current sources alone give
+       1.1 to 2.3 mV, which with N = 50 puts the channel at 1.9 to 2.7 mV.
+     - high
+     - The sizer sums every source at its real current and aims at 1.6 mV,
+       with degenerated sources at 0.05 % and a lower tail current.
+     - Cell level now: the gm_cell 50-sample offset sigma agrees with the
+       kit-model prediction within 25 % at tt and ss in CI. The per-node test
+       and the one-biquad mismatch runs come with steps 3 and 5.
+   * - R4
+     - With the untrimmed corner at 1000, 817 and 1247 kHz, a tool that
+       swaps the worst corner for the best predicts 1000 kHz, 19.8 % from
+       the true worst, and passes a 20 % bar.
+     - medium
+     - The proof also requires the named worst corner to be the simulated
+       worst. The fault's build step re-runs the sizing in the copy.
+     - Not built yet. Step 5 brings the pick's unit tests in both orders and
+       the ``worst_corner_swap`` fault entry.
+   * - R5
+     - Wall time is about S + P/c, so 30 minutes on 8 cores can be
+       102 minutes on 2, past the 60-minute limit.
+     - medium
+     - CI time is measured pinned to two cores whenever a bench, a sample
+       count or a fault is added.
+     - The timed run of ``.ci/run`` with ``taskset -c 0,1`` and
+       ``signoff -j 2``, recorded in the README.
+   * - R6
+     - Shorting Re in an input cell only moves the gain, and the trimmed
+       corner stays at 997 to 1004 kHz, so the degeneration-short fault is
+       missed unless it sits in biquad A's damping cell.
+     - medium
+     - The fault names its cell and amount from the sizer's model and is
+       added once corner_i passes.
+     - Not built yet. Step 6 brings the trim-search unit test on the faulted
+       model and the fault entry.
+   * - R7
+     - The trim range and fourfold trim units make the drawn MIM 56.6 pF per
+       channel, so the area is 185 000 to 245 000 µm², not 180 000.
+     - low
+     - The sizer computes the area from its own sizes.
+     - Not built yet. Step 6 compares signoff's ``lpf_iq.area_um2`` with the
+       sizer's estimate.
+   * - R8
+     - The kit's npn13G2 scales its saturation current with Nx only, so an
+       input pair mis-sized in le or we simulates like a good one.
+     - medium
+     - The fault resizes one side in Nx or instance count, far enough to
+       move the offset past 0.5 mV at every corner.
+     - Not built yet. Step 6 brings the ``input_pair_missize`` fault entry
+       and a bench run of the faulted copy at each corner.
+   * - R9
+     - With one tail at each emitter, the tails' noise and mismatch flow
+       through Re into the other side: about 30 of 82 kΩ of noise resistance
+       and 0.5 mV of offset per channel.
+     - high
+     - One tail of 2·It feeds the midpoint of two equal Re halves, so its
+       noise and mismatch reach the output only as common mode.
+     - The gm_cell noise run at every corner in CI, whose tail share of the
+       differential output noise must stay below 1 % (it is below 1e-20 on
+       the schematic), and a test case with split tails whose one tail gives
+       41 % of the output noise, so the measurement can see a tail. The
+       mismatch runs hold the offset to the HBT and Re-half terms.
+
+3 Cases of the second reading
+=============================
+
+The cases C1 to C4 were found by reading the plan. The shortest simulation
+that could show each was run where its block exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - The trim code moves the common-mode capacitance of an integrator node
+       by more than ten times (17.4 pF per output at code 31, about 1.5 pF
+       at code 0, because the fixed part floats). A loop sized for 5 MHz at
+       code 31 reaches about 60 MHz at code 0, past the load gates' pole, and
+       rings or oscillates in common mode while .op and differential .ac
+       still pass.
+     - high
+     - Part of each fixed capacitance is connected from each output to VSS,
+       and the common-mode loop is sized for both ends of the trim. The
+       pending rows of node_load and cap_array now carry the rule: at least
+       45° of phase margin and more than 5 MHz at codes 0 and 31 at every
+       corner.
+     - Not built yet (pending ``cell:node_load`` and ``cell:cap_array``).
+       Step 4 brings a common-mode loop bench at codes 0 and 31 at tt, ss
+       and ff as a project row.
+   * - C2
+     - The crossing runs use the op bench, which sees only offset and supply
+       current. A tail that lost headroom at 1.35 V input common mode, slow
+       MOS and −40 °C would halve its current and cut the gain by 2.5 dB
+       unseen.
+     - medium
+     - Every crossing runs the ac bench at input common modes of 1.35 and
+       1.55 V and holds gain and corner to the specification's limits. The
+       pending row of the crossing study carries the rule.
+     - Cell level run: gm_cell at slow MOS, wcs passives, −40 °C and 2.375 V
+       keeps 14.57 µA of 14.68 µA and G falls 0.1 % from 1.45 to 1.35 V
+       input common mode (``coast-sizer characterise --corners-file
+       benches/crossings.toml --vcmi 1.35``). The filter's crossing runs are
+       not built yet (pending ``study:crossings``).
+   * - C3
+     - Both offset terms are proportional to absolute temperature, so the
+       sigma at ss is about 1.19 times the tt sigma. Sign-off runs the
+       mismatch samples at tt only, so 1.8 mV at tt passes while 2.15 mV at
+       85 °C misses the 2.0 mV limit.
+     - high
+     - The 50-sample run at ss is made by coast-sizer and held to 2.0 mV
+       before a release. The gap of the sign-off command is the pending row
+       ``study:mismatch_ss``.
+     - gm_cell 50-sample runs at tt and ss in CI: 0.924 and 1.111 mV, a
+       ratio of 1.20, with the ratio tested against 358/300. The filter's run
+       at ss comes with step 5.
+   * - C4
+     - A master oscillator started by a regenerative cell grows until
+       limiting cuts its G by the start-up margin (about 1.2), so its
+       frequency reads 17 % low and the loop trims the filter to about
+       1.2 MHz.
+     - high
+     - The oscillator gets amplitude control that keeps it in the cell's
+       linear range, and its frequency is compared with the filter's corner
+       at every corner at schematic level before the block's layout. The
+       pending row of the oscillator carries the rule.
+     - Not built yet (pending ``trim:oscillator``). Step 8 brings the
+       comparison, which must run before the layout step.

@@ -1,0 +1,431 @@
+# ==============================================================================
+# gm_cell.py  gm_cell layout, common-centroid HBT pair
+# ==============================================================================
+import math
+
+import klayout.db as db
+
+from coast_sizer import design as design_file
+from coast_sizer.floorplan import hbt_array
+
+# ------------------------------------------------------------------------------
+# Run settings
+# ------------------------------------------------------------------------------
+settings    = globals()
+output_path = settings["out"]
+sizes       = design_file.load(settings.get("design", "design/lpf.json")).gm_cell
+count       = int(settings.get("n", sizes.n))
+cell_name   = settings.get("name", "gm_cell")
+
+# ------------------------------------------------------------------------------
+# Layers and rules
+# ------------------------------------------------------------------------------
+ACTIV     = (1, 0)
+GATPOLY   = (5, 0)
+CONT      = (6, 0)
+METAL1    = (8, 0)
+METAL2    = (10, 0)
+PSD       = (14, 0)
+VIA1      = (19, 0)
+VIA2      = (29, 0)
+METAL3    = (30, 0)
+VIA3      = (49, 0)
+METAL4    = (50, 0)
+TEXT      = 25
+METALS    = [METAL1, METAL2, METAL3, METAL4]
+VIAS      = [VIA1, VIA2, VIA3]
+
+GRID      = 0.005
+CUT       = 0.16
+CUT_SPACE = 0.20
+VIA       = 0.19
+VIA_SPACE = 0.22
+ENDCAP    = 0.05
+
+# ------------------------------------------------------------------------------
+# Floorplan
+# ------------------------------------------------------------------------------
+# npn13G2 in its own frame, collector up
+HBT_C       = (-0.925,  1.01,  0.925,  1.25)
+HBT_B       = (-0.975, -1.26,  0.975, -1.02)
+HBT_PSD     = (-3.35,  -3.33,  3.35,   3.78)
+HBT_TRANS   = (-2.45,  -2.43,  2.45,   2.88)
+
+# The pitches leave 0.24 um between the PCells' own p+ rings (Act.b is 0.21).
+PITCH_X     = 6.55
+PITCH_PAIR  = 6.5    # between the active rows
+PITCH_OUTER = 7.4    # active row to dummy row
+
+# routing, in the HBT frame
+TRACK       = 0.4    # Metal2 tracks
+EMITTER     = 0.5    # Metal3 tracks
+STRAP       = 0.8    # Metal4 straps
+STUB        = 0.3    # Metal1 stubs
+DUMMY_TIE   = 0.7
+C_NEAR      = 1.75
+C_FAR       = 2.45
+E_UPPER     = 0.45
+E_LOWER     = -0.45
+B_TRACK     = 0.5    # from the gap centre
+B_SHIFT     = 0.5    # base stubs off the device centre
+STRAP_SHIFT = 1.2    # straps off the side dummy centre
+
+# guard ring
+RING_MARGIN = 0.6
+RING_WIDTH  = 0.7
+RING_PSD    = 0.1
+
+# degeneration, tail and tap
+RE_GAP      = 1.0    # half gap at MID
+RE_DROP     = 2.5
+TAIL_DROP   = 3.5
+RT_DROP     = 1.5
+GATE_BAR    = 0.34
+VBN_REACH   = 3.0
+TAP_WIDTH   = 1.0
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+def um(value):
+    return f"{value:g}u"
+
+
+# ------------------------------------------------------------------------------
+# Drawing helpers
+# ------------------------------------------------------------------------------
+layout = db.Layout()
+layout.dbu = 0.001
+layout.technology_name = "sg13g2"
+top = layout.create_cell(cell_name)
+
+
+def layer(pair):
+    return layout.layer(pair[0], pair[1])
+
+
+def rect(pair, x1, y1, x2, y2):
+    box = db.DBox(snap(min(x1, x2)), snap(min(y1, y2)), snap(max(x1, x2)), snap(max(y1, y2)))
+    top.shapes(layer(pair)).insert(box)
+    return box
+
+
+def fill(pair, box):
+    return rect(pair, box.left, box.bottom, box.right, box.top)
+
+
+def around(x, y, width, height):
+    return db.DBox(snap(x - width / 2), snap(y - height / 2), snap(x + width / 2), snap(y + height / 2))
+
+
+def label(pair, text, x, y):
+    top.shapes(layout.layer(pair[0], TEXT)).insert(db.DText(text, snap(x), snap(y)))
+
+
+def cuts(pair, box, size, space, margin):
+    inner_width = box.width() - 2 * margin
+    inner_height = box.height() - 2 * margin
+    if min(inner_width, inner_height) < size - 1e-6:
+        raise ValueError(f"no room for a cut of {pair} in {box}")
+    pitch = size + space
+    across = int(math.floor((inner_width - size) / pitch + 1e-6)) + 1
+    along = int(math.floor((inner_height - size) / pitch + 1e-6)) + 1
+    left = box.center().x - ((across - 1) * pitch + size) / 2
+    bottom = box.center().y - ((along - 1) * pitch + size) / 2
+    for i in range(across):
+        for j in range(along):
+            x = left + i * pitch
+            y = bottom + j * pitch
+            rect(pair, x, y, x + size, y + size)
+
+
+def stack(box, low, high):
+    """Vias from metal level low to high, with a pad of box on each level."""
+    for level in range(low, high + 1):
+        fill(METALS[level - 1], box)
+    for level in range(low, high):
+        cuts(VIAS[level - 1], box, VIA, VIA_SPACE, ENDCAP)
+
+
+def pcell(name, params):
+    cell = layout.create_cell(name, "SG13_dev", params)
+    if cell is None:
+        raise RuntimeError(f"{name} is not in SG13_dev; KLAYOUT_PATH must hold the kit's klayout folder")
+    return cell
+
+
+def place(cell, trans):
+    top.insert(db.DCellInstArray(cell.cell_index(), trans))
+
+
+def boxes(cell, pair, trans=db.DTrans()):
+    region = db.Region(cell.begin_shapes_rec(layer(pair)))
+    region.merge()
+    return [polygon.bbox().to_dtype(layout.dbu).transformed(trans) for polygon in region.each()]
+
+
+# ------------------------------------------------------------------------------
+# HBT array
+# ------------------------------------------------------------------------------
+rows = hbt_array(count)
+columns = len(rows[0])
+column_x = [snap((j - (columns - 1) / 2) * PITCH_X) for j in range(columns)]
+
+# rows top first; sign -1 mirrors a row so its collectors face down
+row_y    = [PITCH_PAIR / 2 + PITCH_OUTER, PITCH_PAIR / 2, -PITCH_PAIR / 2, -PITCH_PAIR / 2 - PITCH_OUTER]
+row_sign = [-1, 1, -1, 1]
+
+# tracks of each active row, near the devices first
+collector_nets = {1: ("OUTP", "OUTN"), 2: ("OUTN", "OUTP")}
+emitter_nets   = {1: ("EP", "EN"), 2: ("EN", "EP")}
+base_y         = {"INP": B_TRACK, "INN": -B_TRACK}
+
+
+def local(row, x, y):
+    return x, row_y[row] + row_sign[row] * y
+
+
+def local_box(row, x, box):
+    x1, y1 = local(row, x + box[0], box[1])
+    x2, y2 = local(row, x + box[2], box[3])
+    return db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
+
+
+hbt = pcell("npn13G2", {"Nx": sizes.nx, "le": um(sizes.le_um), "we": um(sizes.we_um)})
+for row in range(len(rows)):
+    rotation = db.DTrans.M0 if row_sign[row] < 0 else db.DTrans.R0
+    for x in column_x:
+        place(hbt, db.DTrans(rotation, db.DVector(x, row_y[row])))
+
+array_psd = db.DBox()
+for row in range(4):
+    for x in (column_x[0], column_x[-1]):
+        array_psd += local_box(row, x, HBT_PSD)
+
+# ------------------------------------------------------------------------------
+# Guard ring
+# ------------------------------------------------------------------------------
+ring_inner = array_psd.enlarged(RING_MARGIN, RING_MARGIN)
+ring_outer = ring_inner.enlarged(RING_WIDTH, RING_WIDTH)
+ring_sides = [
+    db.DBox(ring_outer.left, ring_inner.top, ring_outer.right, ring_outer.top),
+    db.DBox(ring_outer.left, ring_outer.bottom, ring_outer.right, ring_inner.bottom),
+    db.DBox(ring_outer.left, ring_inner.bottom, ring_inner.left, ring_inner.top),
+    db.DBox(ring_inner.right, ring_inner.bottom, ring_outer.right, ring_inner.top),
+]
+ring = db.Region()
+for side in ring_sides:
+    ring.insert(side.to_itype(layout.dbu))
+ring.merge()
+top.shapes(layer(ACTIV)).insert(ring)
+top.shapes(layer(METAL1)).insert(ring)
+
+# contacts, the left and right sides held off the corner rows
+for side in ring_sides[:2]:
+    cuts(CONT, side, CUT, CUT_SPACE, (RING_WIDTH - CUT) / 2)
+for side in ring_sides[2:]:
+    cuts(CONT, side.enlarged(0, -0.1), CUT, CUT_SPACE, (RING_WIDTH - CUT) / 2)
+
+# One pSD sheet over ring and array closes the gaps between the HBT footprints
+# (pSD.b). It is cut back from every TRANS window, because the PCell leaves
+# pSD out there and the collector contact must stay N+.
+psd_sheet = db.Region(ring_outer.enlarged(RING_PSD, RING_PSD).to_itype(layout.dbu))
+for row in range(4):
+    for x in column_x:
+        psd_sheet -= db.Region(local_box(row, x, HBT_TRANS).to_itype(layout.dbu))
+top.shapes(layer(PSD)).insert(psd_sheet)
+
+# ------------------------------------------------------------------------------
+# Dummy ties
+# ------------------------------------------------------------------------------
+half_tie = DUMMY_TIE / 2
+for row, kinds in enumerate(rows):
+    for column, kind in enumerate(kinds):
+        if kind != "D":
+            continue
+        x = column_x[column]
+        y = row_y[row]
+
+        # collector, base and emitter shorted
+        fill(METAL1, local_box(row, x, (-half_tie, HBT_B[1], half_tie, HBT_C[3])))
+
+        # straight on to the nearest ring side
+        if row == 0:
+            rect(METAL1, x - half_tie, y, x + half_tie, ring_inner.top)
+        elif row == 3:
+            rect(METAL1, x - half_tie, ring_inner.bottom, x + half_tie, y)
+        elif column == 0:
+            rect(METAL1, ring_inner.left, y - half_tie, x, y + half_tie)
+        else:
+            rect(METAL1, x, y - half_tie, ring_inner.right, y + half_tie)
+
+# ------------------------------------------------------------------------------
+# Active devices
+# ------------------------------------------------------------------------------
+strap_x = {
+    "EP":   column_x[0] - STRAP_SHIFT,
+    "OUTP": column_x[0] + STRAP_SHIFT,
+    "OUTN": column_x[-1] - STRAP_SHIFT,
+    "EN":   column_x[-1] + STRAP_SHIFT,
+}
+first_active = column_x[1] - STUB
+last_active  = column_x[-2] + STUB
+
+for row in (1, 2):
+    for column, kind in enumerate(rows[row]):
+        if kind == "D":
+            continue
+        x = column_x[column]
+        side = 0 if kind == "A" else 1
+
+        # collector stub to its track
+        track = C_NEAR if collector_nets[row][0] == ("OUTP", "OUTN")[side] else C_FAR
+        fill(METAL1, local_box(row, x, (-STUB / 2, HBT_C[1], STUB / 2, track + STUB / 2)))
+        stack(around(*local(row, x, track), STUB, STUB), 1, 2)
+
+        # Base stubs of the two rows are shifted apart, because a column holds
+        # an A over a B and both stubs cross the same gap.
+        strip = local_box(row, x, HBT_B)
+        base_x = x + (B_SHIFT if row == 2 else -B_SHIFT)
+        bus_y = base_y[("INP", "INN")[side]]
+        stub_end = bus_y - STUB / 2 if bus_y < strip.bottom else bus_y + STUB / 2
+        rect(METAL1, base_x - STUB / 2, strip.center().y, base_x + STUB / 2, stub_end)
+        stack(around(base_x, bus_y, STUB, STUB), 1, 2)
+
+        # emitter pad to its own Metal3 track
+        track = E_UPPER if emitter_nets[row][0] == ("EP", "EN")[side] else E_LOWER
+        cuts(VIA2, around(*local(row, x, track), STUB, STUB), VIA, VIA_SPACE, ENDCAP)
+
+# collector and emitter tracks, each ending on its own strap
+for row in (1, 2):
+    for net, track in zip(collector_nets[row], (C_NEAR, C_FAR)):
+        y = local(row, 0, track)[1]
+        if net == "OUTP":
+            rect(METAL2, strap_x[net] - STRAP / 2, y - TRACK / 2, last_active, y + TRACK / 2)
+        else:
+            rect(METAL2, first_active, y - TRACK / 2, strap_x[net] + STRAP / 2, y + TRACK / 2)
+        stack(around(strap_x[net], y, STRAP, TRACK), 2, 4)
+    for net, track in zip(emitter_nets[row], (E_UPPER, E_LOWER)):
+        y = local(row, 0, track)[1]
+        if net == "EP":
+            rect(METAL3, strap_x[net] - STRAP / 2, y - EMITTER / 2, last_active, y + EMITTER / 2)
+        else:
+            rect(METAL3, first_active, y - EMITTER / 2, strap_x[net] + STRAP / 2, y + EMITTER / 2)
+        stack(around(strap_x[net], y, STRAP, EMITTER), 3, 4)
+
+# base tracks out through the ring
+rect(METAL2, ring_outer.left, base_y["INP"] - TRACK / 2, last_active, base_y["INP"] + TRACK / 2)
+rect(METAL2, first_active, base_y["INN"] - TRACK / 2, ring_outer.right, base_y["INN"] + TRACK / 2)
+
+# output straps from the top edge
+lowest_collector = local(2, 0, C_FAR)[1] - TRACK / 2
+for net in ("OUTP", "OUTN"):
+    rect(METAL4, strap_x[net] - STRAP / 2, lowest_collector, strap_x[net] + STRAP / 2, ring_outer.top)
+
+# ------------------------------------------------------------------------------
+# Emitter degeneration
+# ------------------------------------------------------------------------------
+# The halves are one rppd turned horizontal, the right one its mirror image,
+# so the inner ends meet at MID on the axis.
+re_half = pcell("rppd", {"w": um(sizes.re_w_um), "l": um(sizes.re_l_um)})
+re_bottom = snap(ring_outer.bottom - RE_DROP - sizes.re_w_um)
+re_y = re_bottom + sizes.re_w_um / 2
+re_left = db.DTrans(db.DTrans.R90, db.DVector(-RE_GAP, re_bottom))
+re_right = db.DTrans(db.DTrans.M90) * re_left
+emitter_top = max(local(row, 0, track)[1] for row in (1, 2) for track in (E_UPPER, E_LOWER))
+
+heads = {}
+for net, trans in (("EP", re_left), ("EN", re_right)):
+    place(re_half, trans)
+    inner, outer = sorted(boxes(re_half, METAL1, trans), key=lambda box: abs(box.center().x))
+    heads[net] = inner
+
+    # emitter strap down and across to the outer end
+    x = strap_x[net]
+    stack(outer, 1, 4)
+    rect(METAL4, x - STRAP / 2, outer.bottom, x + STRAP / 2, emitter_top + EMITTER / 2)
+    rect(METAL4, min(x - STRAP / 2, outer.left), outer.bottom, max(x + STRAP / 2, outer.right), outer.top)
+
+# MID across the axis
+rect(METAL1, heads["EP"].left, re_y - 0.3, heads["EN"].right, re_y + 0.3)
+
+# ------------------------------------------------------------------------------
+# Tail transistor
+# ------------------------------------------------------------------------------
+tail = pcell("nmosHV", {"w": um(sizes.tail_w_um), "l": um(sizes.tail_l_um), "ng": str(sizes.tail_ng)})
+tail_activ = boxes(tail, ACTIV)[0]
+tail_trans = db.DTrans(db.DVector(snap(-tail_activ.center().x), snap(re_bottom - TAIL_DROP - tail_activ.top)))
+place(tail, tail_trans)
+activ = tail_activ.transformed(tail_trans)
+gates = sorted(boxes(tail, GATPOLY, tail_trans), key=lambda box: box.left)
+strips = sorted(boxes(tail, METAL1, tail_trans), key=lambda box: box.left)
+sources, drains = strips[0::2], strips[1::2]
+
+# The PCell leaves the gates uncontacted. A poly bar joins their upper ends
+# and stays below the top of the PCell's ThickGateOx.
+gate_y = gates[0].top + GATE_BAR / 2
+rect(GATPOLY, gates[0].left, gates[0].top, gates[-1].right, gates[0].top + GATE_BAR)
+for gate in gates:
+    fill(CONT, around(gate.center().x, gate_y, CUT, CUT))
+vbn_end = activ.right + VBN_REACH
+rect(METAL1, gates[0].left, gate_y - CUT / 2 - ENDCAP, vbn_end, gate_y + CUT / 2 + ENDCAP)
+
+# drains up to MID on Metal2
+drain_y = activ.top - 0.6
+for strip in drains:
+    stack(around(strip.center().x, drain_y, 0.29, TRACK), 1, 2)
+rect(METAL2, drains[0].left - 0.1, drain_y - TRACK / 2, drains[-1].right + 0.1, drain_y + TRACK / 2)
+rect(METAL2, -TRACK / 2, drain_y - TRACK / 2, TRACK / 2, re_y)
+stack(around(0, re_y, TRACK, TRACK), 1, 2)
+
+# sources joined under the channel
+source_bar = rect(METAL1, sources[0].left, activ.bottom - 0.6, sources[-1].right, activ.bottom - 0.3)
+for strip in sources:
+    rect(METAL1, strip.left, source_bar.bottom, strip.right, activ.bottom)
+
+# ------------------------------------------------------------------------------
+# Tail degeneration, substrate tap and VSS
+# ------------------------------------------------------------------------------
+rt = pcell("rppd", {"w": um(sizes.tail_rs_w_um), "l": um(sizes.tail_rs_l_um)})
+rt_bottom = snap(source_bar.bottom - RT_DROP - sizes.tail_rs_w_um)
+rt_trans = db.DTrans(db.DTrans.R90, db.DVector(snap(sizes.tail_rs_l_um / 2), rt_bottom))
+place(rt, rt_trans)
+rt_vss, rt_st = sorted(boxes(rt, METAL1, rt_trans), key=lambda box: box.left)
+
+# ST from the source bar to the right end
+rect(METAL1, source_bar.right, source_bar.bottom, rt_st.right, source_bar.top)
+rect(METAL1, rt_st.left, rt_st.bottom, rt_st.right, source_bar.top)
+
+# tap beside the tail, over the left end
+tap = pcell("ptap1", {"w": um(TAP_WIDTH), "l": um(activ.height())})
+tap_activ = boxes(tap, ACTIV)[0]
+tap_trans = db.DTrans(db.DVector(snap(rt_vss.center().x - tap_activ.center().x), snap(activ.bottom)))
+place(tap, tap_trans)
+tap_metal = boxes(tap, METAL1, tap_trans)[0]
+tap_x = tap_metal.center().x
+rect(METAL1, rt_vss.left, rt_vss.bottom, rt_vss.right, tap_metal.top)
+
+# tap to the guard ring on Metal2
+ring_y = ring_outer.bottom + RING_WIDTH / 2
+stack(around(tap_x, tap_metal.top - 0.4, TRACK, 0.6), 1, 2)
+rect(METAL2, tap_x - TRACK / 2, tap_metal.top - 0.4, tap_x + TRACK / 2, ring_y)
+stack(around(tap_x, ring_y, TRACK, 0.6), 1, 2)
+
+# ------------------------------------------------------------------------------
+# Port labels
+# ------------------------------------------------------------------------------
+label(METAL2, "INP",  ring_outer.left + 0.3,  base_y["INP"])
+label(METAL2, "INN",  ring_outer.right - 0.3, base_y["INN"])
+label(METAL4, "OUTP", strap_x["OUTP"],        ring_outer.top - 0.3)
+label(METAL4, "OUTN", strap_x["OUTN"],        ring_outer.top - 0.3)
+label(METAL1, "VBN",  vbn_end - 0.3,          gate_y)
+label(METAL1, "VSS",  0,                      ring_outer.top - RING_WIDTH / 2)
+
+# ------------------------------------------------------------------------------
+# Output
+# ------------------------------------------------------------------------------
+layout.write(output_path)
+size = top.dbbox()
+print(f"{cell_name}: N = {count}, {size.width():.2f} x {size.height():.2f} um")

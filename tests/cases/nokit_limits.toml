@@ -1,0 +1,9 @@
+# test case: a limits file for a kit that does not exist
+kind = "analog"
+kit  = "nokit"
+
+[[corner]]
+name    = "tt"
+process = "tt"
+vdd     = 2.5
+temp    = 27

@@ -1,0 +1,90 @@
+# ==============================================================================
+# test_gm_cell_benches.py  gm_cell benches on schematic and extracted netlists
+# ==============================================================================
+from pathlib import Path
+
+import pytest
+
+from coast_sizer import cellbench, design, kit
+from coast_sizer.filter import cell
+
+from conftest import CASES, workers
+
+EXTRACTED = Path("build/extracted/gm_cell.spice")
+
+
+def _run(netlist, folder, mismatch=("tt", "ss")):
+    return cellbench.characterise(design.load(), netlist, kit.corners(), folder,
+                                  workers=workers(), mismatch_corners=mismatch)
+
+
+@pytest.fixture(scope="module")
+def schematic(tmp_path_factory):
+    return _run(Path("cells/gm_cell.spice").resolve(), tmp_path_factory.mktemp("schematic"))
+
+
+@pytest.fixture(scope="module")
+def extracted(tmp_path_factory):
+    path = Path(__file__).resolve().parent.parent / EXTRACTED
+    if not path.is_file():
+        pytest.fail(f"{EXTRACTED} is missing: run 'make extract' first")
+    return _run(path, tmp_path_factory.mktemp("extracted"))
+
+
+# ------------------------------------------------------------------------------
+# Schematic
+# ------------------------------------------------------------------------------
+def test_schematic_checks_pass(schematic):
+    _, checks = schematic
+    assert [check.name for check in checks if not check.passed] == []
+
+
+def test_schematic_covers_every_corner(schematic):
+    figures, checks = schematic
+    assert set(figures) == {"tt", "ss", "ff"}
+    assert sum("highest VCE" in check.name for check in checks) == 3
+    assert figures["tt"]["offset_samples"] == figures["ss"]["offset_samples"] == 50
+
+
+def test_offset_sigma_grows_at_ss(schematic):
+    # VT sets the HBT term, so the ss sigma is near 358/300 of the tt sigma
+    figures, _ = schematic
+    ratio = figures["ss"]["offset_sigma_mv"] / figures["tt"]["offset_sigma_mv"]
+    assert ratio == pytest.approx(358.15 / 300.15, rel=0.1)
+
+
+def test_operating_vce_is_one_vbe(schematic):
+    # With base and collector at 1.45 V, VCE is the VBE of 15/16 uA per
+    # instance: 0.647 V at 0.5 uA plus VT ln(0.9375 / 0.5).
+    figures, _ = schematic
+    expected = 0.647 + cell.thermal_voltage(27) * 0.6286
+    assert figures["tt"]["vce_op_a"] == pytest.approx(expected, abs=0.01)
+    assert figures["tt"]["vce_op_b"] == pytest.approx(expected, abs=0.01)
+
+
+def test_large_signal_is_odd_and_compressive(schematic):
+    figures, _ = schematic
+    values = figures["tt"]
+    assert values["iout_p150"] == pytest.approx(-values["iout_m150"], rel=1e-3)
+    linear = values["g_us"] * 1e-6 * 0.15
+    assert 0.9 * linear < values["iout_p150"] < linear
+
+
+def test_split_tails_show_in_the_output_noise(tmp_path):
+    corners = {"tt": kit.corners()["tt"]}
+    figures, _ = cellbench.characterise(design.load(), CASES / "gm_cell_split_tail.spice", corners,
+                                        tmp_path, workers=1, mismatch_corners=())
+    assert figures["tt"]["tail_share"] > 0.05
+
+
+# ------------------------------------------------------------------------------
+# Extracted layout
+# ------------------------------------------------------------------------------
+def test_extracted_checks_pass(extracted):
+    _, checks = extracted
+    assert [check.name for check in checks if not check.passed] == []
+
+
+def test_extracted_matches_schematic(schematic, extracted):
+    for corner in ("tt", "ss", "ff"):
+        assert extracted[0][corner]["g_us"] == pytest.approx(schematic[0][corner]["g_us"], rel=0.02)
