@@ -49,24 +49,22 @@ def header_lines(corner, netlist, params=None, mismatch=False, seed=None):
     return lines
 
 
-def parse_figures(text):
-    figures = {}
+def _values(text, pattern):
+    values = {}
     for line in text.splitlines():
-        match = FIGURE.match(line)
+        match = pattern.match(line)
         if match:
-            figures[match.group(1).lower()] = float(match.group(2))
-    return figures
+            values[match.group(1).lower()] = float(match.group(2))
+    return values
+
+
+def parse_figures(text):
+    return _values(text, FIGURE)
 
 
 def parse_vectors(text, prefix):
     """Values printed by 'print all' whose names start with prefix."""
-    pattern = re.compile(rf"^({re.escape(prefix)}\S*)\s*=\s*({NUMBER})\s*$")
-    vectors = {}
-    for line in text.splitlines():
-        match = pattern.match(line)
-        if match:
-            vectors[match.group(1).lower()] = float(match.group(2))
-    return vectors
+    return _values(text, re.compile(rf"^({re.escape(prefix)}\S*)\s*=\s*({NUMBER})\s*$"))
 
 
 def log_text(folder):

@@ -5,13 +5,14 @@ Design Review of the Baseband Filter
 1 Scope
 =======
 
-The plan of the I/Q filter was reviewed before design work by reviewers who
-were given only the requirements and the plan. They worked concrete cases
-through it and reported faults that they could show. A second reading of the
-plan and the specification added cases C1 to C4, which were found by reading
-only. Each finding is kept below with its failing case, its severity, the fix
-or the reason for none, and the test or run that covers it. A finding whose
-part is not built yet names the step of the plan that will carry its test.
+The findings R1 to R9 come from the design review of the filter's plan,
+which was made before design work from the requirements and the plan alone,
+by working concrete cases through it. A second reading of the plan and the
+specification added the cases C1 to C4, which were found by reading only and
+then run here where their block exists. Each finding is kept below with its
+failing case, its severity, the fix or the reason for none, and the test or
+run that covers it. A finding whose part is not built yet names the step of
+the plan that will carry its test.
 
 2 Findings of the first review
 ==============================
@@ -108,10 +109,11 @@ The table below holds the findings R1 to R9.
      - One tail of 2·It feeds the midpoint of two equal Re halves, so its
        noise and mismatch reach the output only as common mode.
      - The gm_cell noise run at every corner in CI, whose tail share of the
-       differential output noise must stay below 1 % (it is below 1e-20 on
-       the schematic), and a test case with split tails whose one tail gives
-       41 % of the output noise, so the measurement can see a tail. The
-       mismatch runs hold the offset to the HBT and Re-half terms.
+       differential output noise must stay below 1 % (below 1e-24 on the
+       schematic and 4e-20 on the extracted netlist), and a test case with
+       split tails, where the tails give 81 % of the output noise power, so
+       the measurement can see a tail. The mismatch runs hold the offset to
+       the HBT and Re-half terms.
 
 3 Cases of the second reading
 =============================

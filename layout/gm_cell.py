@@ -299,21 +299,19 @@ for row in (1, 2):
         cuts(VIA2, around(*local(row, x, track), STUB, STUB), VIA, VIA_SPACE, ENDCAP)
 
 # collector and emitter tracks, each ending on its own strap
+def track_to_strap(level, net, y, width):
+    if net in ("OUTP", "EP"):
+        rect(METALS[level - 1], strap_x[net] - STRAP / 2, y - width / 2, last_active, y + width / 2)
+    else:
+        rect(METALS[level - 1], first_active, y - width / 2, strap_x[net] + STRAP / 2, y + width / 2)
+    stack(around(strap_x[net], y, STRAP, width), level, 4)
+
+
 for row in (1, 2):
     for net, track in zip(collector_nets[row], (C_NEAR, C_FAR)):
-        y = local(row, 0, track)[1]
-        if net == "OUTP":
-            rect(METAL2, strap_x[net] - STRAP / 2, y - TRACK / 2, last_active, y + TRACK / 2)
-        else:
-            rect(METAL2, first_active, y - TRACK / 2, strap_x[net] + STRAP / 2, y + TRACK / 2)
-        stack(around(strap_x[net], y, STRAP, TRACK), 2, 4)
+        track_to_strap(2, net, local(row, 0, track)[1], TRACK)
     for net, track in zip(emitter_nets[row], (E_UPPER, E_LOWER)):
-        y = local(row, 0, track)[1]
-        if net == "EP":
-            rect(METAL3, strap_x[net] - STRAP / 2, y - EMITTER / 2, last_active, y + EMITTER / 2)
-        else:
-            rect(METAL3, first_active, y - EMITTER / 2, strap_x[net] + STRAP / 2, y + EMITTER / 2)
-        stack(around(strap_x[net], y, STRAP, EMITTER), 3, 4)
+        track_to_strap(3, net, local(row, 0, track)[1], EMITTER)
 
 # base tracks out through the ring
 rect(METAL2, ring_outer.left, base_y["INP"] - TRACK / 2, last_active, base_y["INP"] + TRACK / 2)

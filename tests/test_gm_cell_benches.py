@@ -62,6 +62,15 @@ def test_operating_vce_is_one_vbe(schematic):
     assert figures["tt"]["vce_op_b"] == pytest.approx(expected, abs=0.01)
 
 
+def test_tail_current_and_headroom(schematic):
+    # the mirror gives 30 uA, and the tail drain sits one VBE and one Re-half
+    # drop (15 uA x 6.22 kOhm) below the input common mode
+    figures, _ = schematic
+    values = figures["tt"]
+    assert values["it_ua"] == pytest.approx(15.0, rel=0.03)
+    assert values["vmid"] == pytest.approx(1.45 - values["vce_op_a"] - 15e-6 * 6220.5, abs=0.005)
+
+
 def test_large_signal_is_odd_and_compressive(schematic):
     figures, _ = schematic
     values = figures["tt"]
@@ -74,7 +83,7 @@ def test_split_tails_show_in_the_output_noise(tmp_path):
     corners = {"tt": kit.corners()["tt"]}
     figures, _ = cellbench.characterise(design.load(), CASES / "gm_cell_split_tail.spice", corners,
                                         tmp_path, workers=1, mismatch_corners=())
-    assert figures["tt"]["tail_share"] > 0.05
+    assert figures["tt"]["tail_share"] > 0.5
 
 
 # ------------------------------------------------------------------------------
