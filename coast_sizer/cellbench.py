@@ -202,6 +202,7 @@ def characterise(design, netlist, corners, folder, workers=2, mismatch_corners=(
     netlist = Path(netlist)
     if not netlist.is_file():
         raise BenchError(f"netlist {netlist} does not exist")
+    devices = tail_devices(netlist)
 
     jobs = []
     for corner in corners.values():
@@ -210,7 +211,6 @@ def characterise(design, netlist, corners, folder, workers=2, mismatch_corners=(
         jobs += mismatch_jobs(design, netlist, corners[name], folder, seeds)
     results = iter(spice.run_all(jobs, workers))
 
-    devices = tail_devices(netlist)
     figures, checks = {}, []
     for corner in corners.values():
         printed = {**next(results), **next(results)}
