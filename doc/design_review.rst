@@ -9,7 +9,8 @@ The findings R1 to R9 come from the design review of the filter's plan,
 which was made before design work from the requirements and the plan alone,
 by working concrete cases through it. A second reading of the plan and the
 specification added the cases C1 to C4, which were found by reading only and
-then run here where their block exists. Each finding is kept below with its
+then run here where their block exists. The findings R10 to R14 come from a
+review of the sizing steps. Each finding is kept below with its
 failing case, its severity, the fix or the reason for none, and the test or
 run that covers it. A finding whose part is not built yet names the step of
 the plan that will carry its test.
@@ -162,16 +163,18 @@ that could show each was run where its block exists.
        not built yet (pending ``study:crossings``).
    * - C3
      - Both offset terms are proportional to absolute temperature, so the
-       sigma at ss is about 1.19 times the tt sigma. Sign-off runs the
-       mismatch samples at tt only, so 1.8 mV at tt passes while 2.15 mV at
-       85 °C misses the 2.0 mV limit.
+       sigma at ss is about 1.19 times the tt sigma. A sign-off run that
+       drew the mismatch samples at tt alone would pass 1.8 mV at tt while
+       2.15 mV at 85 °C misses the 2.0 mV limit.
      - high
-     - The 50-sample run at ss is made by coast-sizer and held to 2.0 mV
-       before a release. The gap of the sign-off command is the pending row
-       ``study:mismatch_ss``.
-     - gm_cell 50-sample runs at tt and ss in CI: 0.924 and 1.111 mV, a
-       ratio of 1.20, with the ratio tested against 358/300. The filter's run
-       at ss comes with step 5.
+     - The locked mismatch rows name tt, ss and ff, and sign-off draws the
+       samples of such a row at each corner it names (a 3-sample probe of
+       gm_cell at the three corners showed it). No row of the pending list
+       is needed for it.
+     - The rows offset_i and offset_q cover it at every corner once the
+       filter exists (step 5). Until then the gm_cell 50-sample runs at tt
+       and ss in CI stand as the cell's own check: 0.924 and 1.111 mV, a
+       ratio of 1.20, with the ratio tested against 358/300.
    * - C4
      - A master oscillator started by a regenerative cell grows until
        limiting cuts its G by the start-up margin (about 1.2), so its
@@ -184,3 +187,87 @@ that could show each was run where its block exists.
        pending row of the oscillator carries the rule.
      - Not built yet (pending ``trim:oscillator``). Step 8 brings the
        comparison, which must run before the layout step.
+
+4 Findings of the review of the sizing steps
+============================================
+
+Before the fits and the sizer were built, the revised plan for them was
+read by one reviewer who had no part in it, with short ngspice runs on a
+proxy of 2880 HBTs. The findings R10 to R14 are listed below. R12 is covered
+by the fit step. The others name the step that will carry their test.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R10
+     - Every ngspice .ac repeats the operating point, so a trim search of
+       five steps costs five operating points. With a search in each of
+       150 mismatch samples, and the psrr, ac, noise, vce and hd3 benches,
+       the benches alone take about 63 minutes on two cores, past the CI
+       limit before DRC, LVS and extraction.
+     - high
+     - The ac bench searches the code at each corner on the netlist without
+       mismatch, and the mc and psrr samples take that corner's code, one
+       .op and one .ac each. KLU is set in [spice] after one comparison
+       with the default solver.
+     - Not built yet. When the sizer has chosen N (step 3), a proxy of the
+       block's HBT count is timed on two cores with KLU and with the default
+       solver. Every later step records its timed two-core CI run in the
+       README.
+   * - R11
+     - The trim range leaves about 7 % beyond the predicted untrimmed
+       corners. An ngspice corner of 740 kHz against a prediction of
+       817 kHz is 9.4 % off, passes the 20 % proof bar and trims only to
+       925 kHz. A noise of 155 µVrms against 125 predicted passes the bar
+       and fails the row.
+     - medium
+     - The project's own proof also holds the untrimmed corner within 3 %
+       and the noise within 10 % of ngspice, and simulates the code of
+       least capacitance at ss and of most capacitance at ff. The sizer's
+       trim-range constraint carries at least 3 % as margin.
+     - Not built yet. Step 3 brings the sizer's unit test of the trim-range
+       margin, step 5 the tight proof checks and the extreme-code runs.
+   * - R12
+     - The kit's npn13G2 is a VBIC model with avalanche. At bcs and −40 °C
+       the base current at VBE 0.75 V changes sign at VCE 1.47 V, so a
+       Gummel fit up to 1.5 V can never meet its 5 % β limit. At the other
+       end biquad A's input cells reach about 0.28 V of VCE at ss with
+       1.55 V input common mode and 200 mVpp.
+     - medium
+     - The HBT is fitted from VCE 0.25 to 1.2 V. The fit report says that
+       β and the output conductance above 1.2 V are not modelled, prints
+       the measured β at 1.45 V at each corner, and leaves the 1.5 V limit
+       to the vce bench.
+     - The npn13G2 rows of the fit report ``doc/fits.md`` over the range
+       0.1 to 50 µA and VCE 0.25 to 1.2 V at tt, ss and ff, with its β
+       table at 1.45 V, made by ``coast-sizer fit`` in every CI run
+       (``test_fit.py`` holds the range and the table). The sizer's VCE
+       test at 1.35 and 1.55 V input common mode comes with step 3, the
+       vce bench with step 5.
+   * - R13
+     - ngspice gives a VCCS and a capacitor no noise, so an ideal-element
+       test deck reports zero input noise, and the noise comparison either
+       divides by zero or tests nothing.
+     - medium
+     - Each cell's noise is a resistor equal to its noise resistance in
+       series with the VCCS control input, every DC path uses resistors
+       marked noisy=0, and the comparison is made one noisy cell at a time.
+     - Not built yet. Step 3 brings the ideal-deck noise tests, one per
+       cell, and a test that the deck's noise is not zero.
+   * - R14
+     - With rppd damping in both biquads no single degeneration short
+       fails the trimmed corner at all three corners: an input cell gives
+       1005, 1004 and 998 kHz, biquad A's feedback or second integrator
+       1215, 1006 and 1515 kHz, biquad B's 996, 937 and 998 kHz.
+     - low
+     - The fault must fail corner_i at one corner at least. With rppd
+       damping it shorts biquad A's second integrator, which fails at tt
+       and ff.
+     - Not built yet. Step 3 brings the trim-search unit test on the
+       faulted model, step 6 the ``degeneration_short`` fault entry.
