@@ -37,7 +37,7 @@ def compose(body, header):
     return "\n".join([lines[0], *header, *lines[1:]]) + "\n"
 
 
-def header_lines(corner, netlist, params=None, mismatch=False, seed=None):
+def header_lines(corner, netlist=None, params=None, mismatch=False, seed=None):
     lines = ["* corner and models"]
     lines += [f".lib {name} {section}" for name, section in corner.libraries(mismatch)]
     lines += [f".temp {corner.temp:g}", f".param vdd={corner.vdd:g}"]
@@ -45,7 +45,8 @@ def header_lines(corner, netlist, params=None, mismatch=False, seed=None):
         lines.append(f".param {name}={value}")
     if seed is not None:
         lines.append(f".options seed={int(seed)}")
-    lines.append(f".include {Path(netlist).resolve().as_posix()}")
+    if netlist is not None:
+        lines.append(f".include {Path(netlist).resolve().as_posix()}")
     return lines
 
 
