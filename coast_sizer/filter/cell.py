@@ -3,38 +3,33 @@
 # ==============================================================================
 import math
 
+from coast_sizer.models import kitlib
+
 BOLTZMANN = 1.380649e-23
 CHARGE    = 1.602176634e-19
 KELVIN    = 273.15
-
-# ------------------------------------------------------------------------------
-# Kit values
-# ------------------------------------------------------------------------------
-# rppd sheet resistance and its R3 mismatch terms (smm_rsh in % for 1 um2,
-# smm_w and smm_l in um for 1 um of the other side), and the npn13G2 area
-# spread of 10 % per instance, whatever the instance's size.
-RPPD_SHEET     = 260.0
-RPPD_SMM_RSH   = 1.5
-RPPD_SMM_W     = 0.01
-RPPD_SMM_L     = 0.01
-RPPD_XW        = 0.006
-HBT_AREA_SIGMA = 0.10
 
 
 def thermal_voltage(temp_c):
     return BOLTZMANN * (temp_c + KELVIN) / CHARGE
 
 
-def rppd_ohm(w_um, l_um, sheet=RPPD_SHEET):
+# ------------------------------------------------------------------------------
+# rppd from the kit
+# ------------------------------------------------------------------------------
+def rppd_ohm(w_um, l_um, sheet=None):
+    if sheet is None:
+        sheet = kitlib.rppd_sheet("typ")
     return sheet * l_um / w_um
 
 
 def rppd_sigma(w_um, l_um):
     """Relative sigma of one straight rppd from its width and length."""
-    weff = w_um + RPPD_XW
-    sheet = RPPD_SMM_RSH / 100 / math.sqrt(weff * l_um)
-    width = RPPD_SMM_W / math.sqrt(l_um) / weff
-    length = RPPD_SMM_L / math.sqrt(weff) / l_um
+    terms = kitlib.rppd_mismatch()
+    weff = w_um + terms.xw_um
+    sheet = terms.smm_rsh_pct_um / 100 / math.sqrt(weff * l_um)
+    width = terms.smm_w_um / math.sqrt(l_um) / weff
+    length = terms.smm_l_um / math.sqrt(weff) / l_um
     return math.sqrt(sheet**2 + width**2 + length**2)
 
 
@@ -48,7 +43,7 @@ def transconductance(re_ohm, it_a, temp_c):
 
 def offset_sigma(n, it_a, re_half_ohm, re_w_um, re_l_um, temp_c):
     """Input-referred offset sigma in volts: HBT area spread and Re halves."""
-    hbt = math.sqrt(2) * thermal_voltage(temp_c) * HBT_AREA_SIGMA / math.sqrt(n)
+    hbt = math.sqrt(2) * thermal_voltage(temp_c) * kitlib.hbt_area_sigma() / math.sqrt(n)
     resistor = it_a * math.sqrt(2) * re_half_ohm * rppd_sigma(re_w_um, re_l_um)
     return math.sqrt(hbt**2 + resistor**2)
 
