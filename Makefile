@@ -11,9 +11,12 @@ NETLISTS     := build/cells/gm_cell.spice $(SIZES:%=build/cells/gm_cell_n%.spice
 LAYOUTS      := build/gds/gm_cell.gds $(SIZES:%=build/gds/gm_cell_n%.gds)
 KLAYOUT_RUN  := KLAYOUT_PATH=$(KIT_KLAYOUT) KLAYOUT_PYTHONPATH=$(CURDIR) klayout -zz
 
-.PHONY: all setup build netlists layouts extract benches test pending clean
+FITS         := build/models/fits.json
+SERIAL       := OMP_NUM_THREADS=1 OPENBLAS_NUM_THREADS=1
 
-all: build benches
+.PHONY: all setup build netlists layouts fits extract benches test pending clean
+
+all: build fits benches
 
 # ------------------------------------------------------------------------------
 # Python environment
@@ -56,6 +59,16 @@ build/gds/gm_cell_n%.gds: layout/gm_cell.py $(SOURCES)
 	$(KLAYOUT_RUN) -rd out=$@ -rd n=$* -rd name=gm_cell_n$* -r layout/gm_cell.py
 
 # ------------------------------------------------------------------------------
+# Compact-model fits
+# ------------------------------------------------------------------------------
+# The committed models/fits.json, doc/fits.md and fit figures are remade with
+# 'coast-sizer fit'; sign-off compares them with this build.
+fits: $(FITS)
+
+$(FITS): $(SOURCES) signoff/lpf.limits.toml | .venv/installed
+	$(SERIAL) $(PYTHON) -m coast_sizer.cli fit --out build --runs build/fit --jobs $(JOBS)
+
+# ------------------------------------------------------------------------------
 # Extraction, benches and tests
 # ------------------------------------------------------------------------------
 extract: build
@@ -66,7 +79,7 @@ benches: extract
 	$(PYTHON) -m coast_sizer.cli characterise --jobs $(JOBS) --mismatch tt,ss \
 	    --netlist build/extracted/gm_cell.spice --view extracted
 
-test: extract
+test: extract fits
 	$(PYTHON) -m pytest -q
 	signoff run signoff/lpf.toml -j $(JOBS)
 

@@ -9,6 +9,7 @@ from pathlib import Path
 from coast_sizer import cellbench, kit, spice
 from coast_sizer import design as design_file
 from coast_sizer.filter import emit
+from coast_sizer.models import fit, flicker, mismatch, report
 
 
 def _netlist(args):
@@ -40,6 +41,23 @@ def _characterise(args):
     return 0 if all(check.passed for check in checks) else 1
 
 
+def _fit(args):
+    corners = kit.corners(args.corners_file)
+    runs = Path(args.runs)
+    fits = fit.run_fits(runs / "sweeps", corners, workers=args.jobs)
+    pairs = mismatch.run_pairs(runs / "mismatch", workers=args.jobs)
+    noise = flicker.run_flicker(runs / "flicker", workers=args.jobs, corners=corners)
+    data = report.write(args.out, fits, pairs, noise)
+
+    for device, length, corner, figure in report.misses(data):
+        print(f"MISS  {device} {length} {corner}: {figure}")
+    failed = [check for check in report.all_checks(data) if not check["passed"]]
+    for check in failed:
+        print(f"FAIL  {check['name']}")
+    print(f"wrote {Path(args.out) / 'models' / 'fits.json'} and {Path(args.out) / 'doc' / 'fits.md'}")
+    return 1 if failed else 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="coast-sizer")
     parser.add_argument("--design", default="design/lpf.json")
@@ -64,11 +82,19 @@ def main(argv=None):
     bench.add_argument("--out", default="build/characterise")
     bench.set_defaults(run=_characterise)
 
+    fitting = commands.add_parser("fit", help="fit the compact models to the kit and write the error report")
+    fitting.add_argument("--out", default=".", help="folder that receives models/ and doc/")
+    fitting.add_argument("--runs", default="build/fit", help="folder of the ngspice runs")
+    fitting.add_argument("--corners-file", default=str(kit.LIMITS))
+    fitting.add_argument("--jobs", type=int, default=2)
+    fitting.set_defaults(run=_fit)
+
     args = parser.parse_args(argv)
     args.argv = list(sys.argv[1:] if argv is None else argv)
     try:
         return args.run(args) or 0
-    except (design_file.DesignError, cellbench.BenchError, spice.SimulationError) as error:
+    except (design_file.DesignError, cellbench.BenchError, spice.SimulationError, fit.FitError,
+            flicker.FlickerError) as error:
         print(f"coast-sizer: {error}", file=sys.stderr)
         return 2
 

@@ -18,6 +18,7 @@ PDK = "ihp-sg13g2"
 # sections tt, ss and ff. A corner without res, cap or hbt takes typ.
 LIBRARIES = (
     ("cornerMOShv.lib", "mos_{process}"),
+    ("cornerMOSlv.lib", "mos_{process}"),
     ("cornerRES.lib",   "res_{res}"),
     ("cornerCAP.lib",   "cap_{cap}"),
     ("cornerHBT.lib",   "hbt_{hbt}"),

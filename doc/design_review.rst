@@ -245,11 +245,13 @@ by the fit step. The others name the step that will carry their test.
        the measured β at 1.45 V at each corner, and leaves the 1.5 V limit
        to the vce bench.
      - The npn13G2 rows of the fit report ``doc/fits.md`` over the range
-       0.1 to 50 µA and VCE 0.25 to 1.2 V at tt, ss and ff, with its β
-       table at 1.45 V, made by ``coast-sizer fit`` in every CI run
-       (``test_fit.py`` holds the range and the table). The sizer's VCE
-       test at 1.35 and 1.55 V input common mode comes with step 3, the
-       vce bench with step 5.
+       0.1 to 50 µA and VCE 0.25 to 1.2 V at tt, ss and ff, with its table
+       of the measured β at 1.45 V (1186 to 1647 at tt, 7349 to 29 533 at
+       ff). The build remakes the report and sign-off compares it with the
+       committed one in every CI run, and
+       ``test_hbt_range_stops_below_avalanche`` holds the range and the
+       table. The sizer's VCE test at 1.35 and 1.55 V input common mode
+       comes with step 3, the vce bench with step 5.
    * - R13
      - ngspice gives a VCCS and a capacitor no noise, so an ideal-element
        test deck reports zero input noise, and the noise comparison either

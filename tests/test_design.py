@@ -59,9 +59,9 @@ def test_corners_follow_the_specification():
     corners = kit.corners()
     assert set(corners) == {"tt", "ss", "ff"}
     assert corners["ss"].libraries() == [
-        ("cornerMOShv.lib", "mos_ss"), ("cornerRES.lib", "res_wcs"),
+        ("cornerMOShv.lib", "mos_ss"), ("cornerMOSlv.lib", "mos_ss"), ("cornerRES.lib", "res_wcs"),
         ("cornerCAP.lib", "cap_wcs"), ("cornerHBT.lib", "hbt_wcs")]
-    assert corners["tt"].libraries(mismatch=True)[3] == ("cornerHBT.lib", "hbt_typ_mismatch")
+    assert corners["tt"].libraries(mismatch=True)[4] == ("cornerHBT.lib", "hbt_typ_mismatch")
 
 
 @pytest.mark.parametrize("n", [1, 4, 5, 16])
