@@ -175,6 +175,22 @@ def test_comparison_catches_a_factor_of_two():
     assert not fit.compare("x", 0.5, 1.0, 10)["passed"]
 
 
+@pytest.mark.parametrize("percent", [*fit.OP_PERCENT.values(), fit.SWEEP_PERCENT, fit.HAND_PERCENT])
+def test_comparison_just_past_its_limit_fails(percent):
+    assert not fit.compare("x", 1 + percent * 1.001 / 100, 1.0, percent)["passed"]
+    assert not fit.compare("x", 1 - percent * 1.001 / 100, 1.0, percent)["passed"]
+    assert fit.compare("x", 1 + percent * 0.999 / 100, 1.0, percent)["passed"]
+
+
+def test_sweep_value_off_the_grid_fails():
+    data = np.array([[0.8, 1.2, 0.0, 1e-5, 2e-4], [0.9, 1.2, 0.0, 2e-5, 3e-4]])
+    assert fit.sweep_value(data, 4, x=0.9, y=1.2, z=0.0) == 3e-4
+    with pytest.raises(fit.FitError, match="0 points"):
+        fit.sweep_value(data, 4, x=0.85, y=1.2, z=0.0)
+    with pytest.raises(fit.FitError, match="2 points"):
+        fit.sweep_value(data, 4, y=1.2)
+
+
 def test_hand_gm_check_sees_emitter_resistance():
     assert fit.hand_gm_check(replace(KNOWN_HBT, re_ohm=0.0), 27.0)["passed"]
     assert not fit.hand_gm_check(replace(KNOWN_HBT, re_ohm=200.0), 27.0)["passed"]
@@ -200,8 +216,8 @@ def test_pmos_sweep_is_mirrored(tmp_path):
     corner = kit.corners()["tt"]
     spice.run(spice.Run(tmp_path / "sweep", fit.mos_deck(PMOS, 5.0), fit._header(corner)))
     sweep = fit.load_mos(tmp_path / "sweep", PMOS)
-    for data in (sweep.transfer, sweep.output, sweep.body):
-        assert data[:, 0].min() >= 0 and data[:, 1].min() >= 0 and data[:, 2].max() <= 0
+    for data, body_limit in ((sweep.transfer, 0.0), (sweep.output, 0.0), (sweep.body, fit.BODY_TO)):
+        assert data[:, 0].min() >= 0 and data[:, 1].min() >= 0 and data[:, 2].max() <= body_limit
         assert data[-1, 3] > 0
     assert np.all(sweep.transfer[sweep.transfer[:, 0] > 1.2, 4] > 0)
 

@@ -35,10 +35,11 @@ LIMITS = {
     "hbt": {"ic": (3.0, 10.0), "gm": (3.0, None), "beta": (5.0, None), "go": (25.0, None)},
 }
 
-OP_PERCENT   = {"mos": 10.0, "hbt": 5.0}
-HAND_PERCENT = 2.0
-RANGE_PASSES = 4
-STEP_V       = 0.01
+OP_PERCENT    = {"mos": 10.0, "hbt": 5.0}
+SWEEP_PERCENT = 2.0
+HAND_PERCENT  = 2.0
+RANGE_PASSES  = 4
+STEP_V        = 0.01
 
 
 # ------------------------------------------------------------------------------
@@ -70,6 +71,7 @@ MOS_DEVICES = (
               _start(0.35, 8e-5)),
 )
 VBS_VALUES = (0.0, -0.5, -1.0)
+BODY_FROM, BODY_TO = -1.0, 0.05
 OUTPUT_VGS_FROM = 0.3
 OUTPUT_VGS_STEP = 0.1
 
@@ -81,6 +83,7 @@ HBT_VBE_OUTPUT = (0.6, 0.95, 0.025)
 HBT_VCE_MAX = 1.5
 HBT_CHECK_CURRENT = 10e-6
 HBT_CHECK_VCE = 0.8
+HBT_GO_STEP = 0.005
 HBT_START = gummel.Gummel(is_a=1e-17, nf=1.0, bf=500.0, vaf=100.0, xti=3.0, eg=1.1, re_ohm=10.0, t_ref_c=27.0)
 
 
@@ -121,7 +124,7 @@ def mos_deck(device, length):
               f"dc VD 0 {vmax:g} {step:g} VG {sign * gates[0]:g} {sign * gates[-1]:g} {sign * OUTPUT_VGS_STEP:g}",
               f"let id = {-sign}*i(VD)", "wrdata output.txt id",
               f"alter VD dc={sign * device.vds_body:g}",
-              f"dc VB {-sign * 1.0:g} 0 {sign * STEP_V:g} VG {sign * gates[0]:g} {sign * gates[-1]:g} "
+              f"dc VB {sign * BODY_FROM:g} {sign * BODY_TO:g} {sign * STEP_V:g} VG {sign * gates[0]:g} {sign * gates[-1]:g} "
               f"{sign * OUTPUT_VGS_STEP:g}",
               f"let id = {-sign}*i(VD)", "wrdata body.txt id",
               ".endc", ".end"]
@@ -195,6 +198,11 @@ class MosSweep:
     body: np.ndarray
 
 
+def _inner(curve, derivative):
+    """The curve's points with their central difference, ends dropped."""
+    return np.column_stack([curve, derivative])[1:-1]
+
+
 def load_mos(folder, device):
     sign = device.polarity
     vgs_grid = _grid(0.0, device.vgs_max, STEP_V)
@@ -204,24 +212,22 @@ def load_mos(folder, device):
     for index, (vbs, vds) in enumerate(pairs):
         table = read_table(Path(folder) / f"transfer_{index}.txt", ["id"])
         (curve,) = _curves(table * [sign, 1], vgs_grid, np.zeros(1))
-        gm = np.gradient(curve[:, 1], curve[:, 0])
-        transfer.append(np.column_stack([curve[:, 0], np.full(len(curve), vds), np.full(len(curve), vbs),
-                                         curve[:, 1], gm]))
+        columns = np.column_stack([curve[:, 0], np.full(len(curve), vds), np.full(len(curve), vbs), curve[:, 1]])
+        transfer.append(_inner(columns, np.gradient(curve[:, 1], curve[:, 0])))
 
     output = []
     table = read_table(Path(folder) / "output.txt", ["id"])
     for vgs, curve in zip(gates, _curves(table * [sign, 1], vgs_grid, gates)):
-        gds = np.gradient(curve[:, 1], curve[:, 0])
-        output.append(np.column_stack([np.full(len(curve), vgs), curve[:, 0], np.zeros(len(curve)),
-                                       curve[:, 1], gds]))
+        columns = np.column_stack([np.full(len(curve), vgs), curve[:, 0], np.zeros(len(curve)), curve[:, 1]])
+        output.append(_inner(columns, np.gradient(curve[:, 1], curve[:, 0])))
 
     body = []
     table = read_table(Path(folder) / "body.txt", ["id"])
-    vbs_grid = _grid(-1.0, 0.0, STEP_V)
+    vbs_grid = _grid(BODY_FROM, BODY_TO, STEP_V)
     for vgs, curve in zip(gates, _curves(table * [sign, 1], vbs_grid, gates)):
-        gmb = np.gradient(curve[:, 1], curve[:, 0])
-        body.append(np.column_stack([np.full(len(curve), vgs), np.full(len(curve), device.vds_body),
-                                     curve[:, 0], curve[:, 1], gmb]))
+        columns = np.column_stack([np.full(len(curve), vgs), np.full(len(curve), device.vds_body), curve[:, 0],
+                                   curve[:, 1]])
+        body.append(_inner(columns, np.gradient(curve[:, 1], curve[:, 0])))
     return MosSweep(np.vstack(transfer), np.vstack(output), np.vstack(body))
 
 
@@ -247,14 +253,15 @@ def load_hbt(folder, temp_c):
         positive = current > 0
         logarithmic = current * np.gradient(np.log(np.where(positive, current, 1.0)), curve[:, 0])
         gm = np.where(positive, logarithmic, np.gradient(current, curve[:, 0]))
-        rows.append(np.column_stack([curve[:, 0], np.full(len(curve), vce), curve[:, 1], curve[:, 2], gm]))
+        columns = np.column_stack([curve[:, 0], np.full(len(curve), vce), curve[:, 1], curve[:, 2]])
+        rows.append(_inner(columns, gm))
 
     output = []
     table = read_table(Path(folder) / "output.txt", ["ic", "ib"])
     vbe_output = _grid(*HBT_VBE_OUTPUT)
     for vbe, curve in zip(vbe_output, _curves(table, _grid(0.0, HBT_VCE_MAX, STEP_V), vbe_output)):
-        go = np.gradient(curve[:, 1], curve[:, 0])
-        output.append(np.column_stack([np.full(len(curve), vbe), curve[:, 0], curve[:, 1], curve[:, 2], go]))
+        columns = np.column_stack([np.full(len(curve), vbe), curve[:, 0], curve[:, 1], curve[:, 2]])
+        output.append(_inner(columns, np.gradient(curve[:, 1], curve[:, 0])))
     return HbtSweep(np.vstack(rows), np.vstack(output), temp_c)
 
 
@@ -314,7 +321,8 @@ def _params(vector, dl_um=0.0):
 
 def in_range(params, data):
     drive = nthpower.overdrive(params, data[:, 0], data[:, 2])
-    return (drive >= OVERDRIVE_V[0]) & (drive <= OVERDRIVE_V[1]) & (data[:, 1] >= drive + SATURATION_MARGIN)
+    return (drive >= OVERDRIVE_V[0]) & (drive <= OVERDRIVE_V[1]) & (data[:, 1] >= drive + SATURATION_MARGIN) & \
+           (data[:, 2] <= 1e-9)
 
 
 def _mos_residuals(vector, sweep, w_um, l_um, masks):
@@ -480,20 +488,36 @@ def vbe_at(params, current, vce, temp_c):
 def mos_op_deck(device, length, vgs, vds):
     sign = device.polarity
     inner = f"@n.xm.n{device.name}"
-    return "\n".join([
-        f"* {device.name} w={device.w_um:g}u l={length:g}u  operating point",
-        f"VD d 0 {sign * vds:g}", f"VG g 0 {sign * vgs:g}", "VB b 0 0",
-        f"XM d g 0 b {device.name} w={device.w_um:g}u l={length:g}u ng=1",
-        ".control", "op",
-        f"let id_op = {-sign}*i(VD)", f"let gm_op = {inner}[gm]",
-        'echo "id_op = $&id_op"', 'echo "gm_op = $&gm_op"', ".endc", ".end"]) + "\n"
+    lines = [f"* {device.name} w={device.w_um:g}u l={length:g}u  operating point",
+             f"VD d 0 {sign * vds:g}", f"VG g 0 {sign * vgs:g}", "VB b 0 0",
+             f"XM d g 0 b {device.name} w={device.w_um:g}u l={length:g}u ng=1",
+             ".control", "op", f"let id_op = {-sign}*i(VD)"]
+    for name in ("gm", "gds", "gmb"):
+        lines.append(f"let {name}_op = {inner}[{name}]")
+    lines += [f'echo "{name}_op = $&{name}_op"' for name in ("id", "gm", "gds", "gmb")]
+    return "\n".join(lines + [".endc", ".end"]) + "\n"
 
 
 def hbt_op_deck(vbe, vce):
+    """Operating point, with the output conductance from two more points 5 mV either side."""
     return "\n".join([
-        f"* {HBT} operating point", f"VC c 0 {vce:g}", f"VB b 0 {vbe:.6f}", f"XQ c b 0 0 {HBT_INSTANCE}",
+        f"* {HBT} operating point", f"VC c 0 {vce:g}", f"VB b 0 {vbe:g}", f"XQ c b 0 0 {HBT_INSTANCE}",
         ".control", "op", "let ic_op = -i(VC)", "let gm_op = @q.xq.qnpn13g2[gm]",
-        'echo "ic_op = $&ic_op"', 'echo "gm_op = $&gm_op"', ".endc", ".end"]) + "\n"
+        'echo "ic_op = $&ic_op"', 'echo "gm_op = $&gm_op"',
+        f"alter VC dc={vce + HBT_GO_STEP:g}", "op", "let ic_high = -i(VC)", 'echo "ic_high = $&ic_high"',
+        f"alter VC dc={vce - HBT_GO_STEP:g}", "op", "let ic_low = -i(VC)", 'echo "ic_low = $&ic_low"',
+        ".endc", ".end"]) + "\n"
+
+
+def sweep_value(data, column, **point):
+    """A sweep's value at one grid point, from (VGS or VBE, VDS or VCE, VBS) named x, y, z."""
+    mask = np.ones(len(data), dtype=bool)
+    for index, name in enumerate(("x", "y", "z")):
+        if name in point:
+            mask &= np.isclose(data[:, index], point[name], atol=1e-6)
+    if mask.sum() != 1:
+        raise FitError(f"the sweep holds {mask.sum()} points at {point}, not one")
+    return float(data[mask, column][0])
 
 
 def compare(name, model, simulated, percent):
@@ -591,30 +615,53 @@ def run_fits(folder, corners=None, workers=2):
 
 
 def run_checks(folder, corners, mos, hbt, workers):
-    """ngspice .op of each device at one bias point at tt, and the HBT hand calculation."""
+    """ngspice .op of each device at one bias point at tt, and the HBT hand calculation.
+
+    The fitted current and gm are held to the .op within OP_PERCENT. The
+    sweep's own derivatives, from which the report's gm, gds, gmb and go are
+    taken, are held to the .op within SWEEP_PERCENT at the same grid point.
+    """
     corner = corners["tt"]
-    jobs, expected = [], []
+    jobs, cases = [], []
     for device in MOS_DEVICES:
-        params = mos[device.name]["corners"]["tt"]["lengths"][device.check_length]["params"]
-        vgs = float(nthpower.threshold(params, 0.0)) + 0.3
+        item = mos[device.name]["corners"]["tt"]["lengths"][device.check_length]
+        params, sweep = item["params"], item["sweep"]
+        gates = output_gates(device)
+        vgs = float(gates[np.argmin(np.abs(gates - (nthpower.threshold(params, 0.0) + 0.3)))])
         vds = device.vds_body
         jobs.append(spice.Run(folder / "op" / device.name, mos_op_deck(device, device.check_length, vgs, vds),
-                              _header(corner), ("id_op", "gm_op")))
+                              _header(corner), ("id_op", "gm_op", "gds_op", "gmb_op")))
         model = lambda function: float(function(params, device.w_um, device.check_length, vgs, vds, 0.0))
-        expected.append((f"{device.name} l={device.check_length:g}u at |VGS| {vgs:.3f} V, |VDS| {vds:g} V",
-                         "id_op", abs(model(nthpower.drain_current)), "gm_op", model(nthpower.gm), "mos"))
+        point = {"x": vgs, "y": vds, "z": 0.0}
+        cases.append((f"{device.name} l={device.check_length:g}u at VGS {vgs:g} V, VDS {vds:g} V, VBS 0", [
+            ("fitted ID against the .op current", abs(model(nthpower.drain_current)), "id_op", OP_PERCENT["mos"]),
+            ("fitted gm against the .op gm", model(nthpower.gm), "gm_op", OP_PERCENT["mos"]),
+            ("sweep gm against the .op gm", sweep_value(sweep.transfer, 4, **point), "gm_op", SWEEP_PERCENT),
+            ("sweep gds against the .op gds", sweep_value(sweep.output, 4, **point), "gds_op", SWEEP_PERCENT),
+            ("sweep gmb against the .op gmb", sweep_value(sweep.body, 4, **point), "gmb_op", SWEEP_PERCENT),
+        ]))
 
-    params = hbt["tt"]["params"]
-    vbe = vbe_at(params, HBT_CHECK_CURRENT, HBT_CHECK_VCE, corner.temp)
-    jobs.append(spice.Run(folder / "op" / HBT, hbt_op_deck(vbe, HBT_CHECK_VCE), _header(corner), ("ic_op", "gm_op")))
-    expected.append((f"{HBT} at VBE {vbe:.4f} V, VCE {HBT_CHECK_VCE:g} V", "ic_op",
-                     float(gummel.collector_current(params, vbe, HBT_CHECK_VCE, corner.temp)), "gm_op",
-                     float(gummel.transconductance(params, vbe, HBT_CHECK_VCE, corner.temp)), "hbt"))
+    params, sweep = hbt["tt"]["params"], hbt["tt"]["sweeps"][corner.temp]
+    grid = _grid(*HBT_VBE_OUTPUT)
+    vbe = float(grid[np.argmin(np.abs(grid - vbe_at(params, HBT_CHECK_CURRENT, HBT_CHECK_VCE, corner.temp)))])
+    jobs.append(spice.Run(folder / "op" / HBT, hbt_op_deck(vbe, HBT_CHECK_VCE), _header(corner),
+                          ("ic_op", "gm_op", "ic_high", "ic_low")))
+    point = {"x": vbe, "y": HBT_CHECK_VCE}
+    cases.append((f"{HBT} at VBE {vbe:g} V, VCE {HBT_CHECK_VCE:g} V", [
+        ("fitted IC against the .op current", float(gummel.collector_current(params, vbe, HBT_CHECK_VCE,
+                                                                             corner.temp)), "ic_op", OP_PERCENT["hbt"]),
+        ("fitted gm against the .op gm", float(gummel.transconductance(params, vbe, HBT_CHECK_VCE, corner.temp)),
+         "gm_op", OP_PERCENT["hbt"]),
+        ("sweep gm against the .op gm", sweep_value(sweep.gummel, 4, **point), "gm_op", SWEEP_PERCENT),
+        ("sweep output conductance against .op points 5 mV apart", sweep_value(sweep.output, 4, **point), "go_op",
+         SWEEP_PERCENT),
+    ]))
 
     checks = []
-    for figures, (where, current_name, current, gm_name, gm, kind) in zip(spice.run_all(jobs, workers), expected):
-        percent = OP_PERCENT[kind]
-        checks.append(compare(f"{where}: current against .op", current, figures[current_name], percent))
-        checks.append(compare(f"{where}: gm against the .op gm", gm, figures[gm_name], percent))
+    results = spice.run_all(jobs, workers)
+    results[-1]["go_op"] = (results[-1]["ic_high"] - results[-1]["ic_low"]) / (2 * HBT_GO_STEP)
+    for figures, (where, comparisons) in zip(results, cases):
+        for name, value, reference, percent in comparisons:
+            checks.append(compare(f"{where}: {name}", value, figures[reference], percent))
     checks.append(hand_gm_check(params, corner.temp))
     return checks

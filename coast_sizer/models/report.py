@@ -276,8 +276,12 @@ def markdown(data):
     # checks
     lines += ["", "## 7 Second Simulation and Hand Calculation", "",
               "Each device's fitted current and gm at one bias point at tt are compared below with an "
-              "ngspice .op of that device, with gm read from the device's operating-point output. The "
-              f"fitted {fit.HBT} gm at 10 µA is compared with IC/(NF·VT).", "",
+              "ngspice .op of that device, with gm read from the device's operating-point output. At the "
+              "same point the sweep's own derivatives, from which the error figures take gm, gds, gmb and "
+              "the HBT output conductance, are compared with the .op values, the HBT output conductance "
+              "with two more .op points 5 mV either side in VCE. The fitted "
+              f"{fit.HBT} gm at 10 µA is compared with IC/(NF·VT). The sg13_hv_pmos voltages are "
+              "magnitudes.", "",
               "| Check | Model | Reference | Error | Limit | Result |", "|---|---|---|---|---|---|"]
     for check in data["checks"]:
         lines.append(_check_row(check))

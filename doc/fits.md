@@ -48,51 +48,51 @@ The table below gives each figure as RMS / largest error in percent over the fit
 
 | Device | L (µm) | Corner | Points | ID | gm | gmb | ro | Verdict |
 |---|---|---|---|---|---|---|---|---|
-| sg13_hv_nmos | 0.45 | tt | 2507 | 2.98 / 15.3 | 5.66 / 17.7 | 5.21 / 13.3 | 42.14 / 177.6 | MISS ID largest 15.3 %, ro RMS 42.14 % |
-| sg13_hv_nmos | 1 | tt | 2520 | 1.82 / 8.0 | 3.20 / 12.0 | 2.13 / 7.6 | 54.69 / 282.8 | MISS ro RMS 54.69 % |
-| sg13_hv_nmos | 2 | tt | 2510 | 1.00 / 4.6 | 2.30 / 9.4 | 1.49 / 4.7 | 61.67 / 364.8 | MISS ro RMS 61.67 % |
-| sg13_hv_nmos | 5 | tt | 2329 | 0.68 / 5.2 | 2.06 / 7.2 | 1.35 / 4.1 | 62.55 / 372.2 | MISS ro RMS 62.55 % |
-| sg13_hv_nmos | 0.45 | ss | 2503 | 3.02 / 15.1 | 5.71 / 19.7 | 4.85 / 11.9 | 40.15 / 147.1 | MISS ID RMS 3.02 %, ID largest 15.1 %, ro RMS 40.15 % |
-| sg13_hv_nmos | 1 | ss | 2510 | 1.65 / 6.7 | 3.57 / 13.9 | 2.56 / 7.0 | 49.94 / 269.1 | MISS ro RMS 49.94 % |
-| sg13_hv_nmos | 2 | ss | 2329 | 1.01 / 7.0 | 2.91 / 10.5 | 2.05 / 5.8 | 51.73 / 295.1 | MISS ro RMS 51.73 % |
-| sg13_hv_nmos | 5 | ss | 2524 | 1.34 / 3.8 | 3.37 / 9.8 | 2.80 / 8.3 | 61.69 / 389.1 | MISS ro RMS 61.69 % |
-| sg13_hv_nmos | 0.45 | ff | 2506 | 2.93 / 15.8 | 6.06 / 18.6 | 5.79 / 15.8 | 44.63 / 207.1 | MISS ID largest 15.8 %, gm RMS 6.06 %, ro RMS 44.63 % |
-| sg13_hv_nmos | 1 | ff | 2528 | 2.01 / 10.2 | 2.76 / 10.1 | 1.92 / 7.2 | 60.90 / 301.9 | MISS ID largest 10.2 %, ro RMS 60.90 % |
-| sg13_hv_nmos | 2 | ff | 2516 | 1.08 / 5.4 | 1.80 / 7.9 | 1.17 / 4.6 | 68.84 / 399.8 | MISS ro RMS 68.84 % |
-| sg13_hv_nmos | 5 | ff | 2346 | 0.59 / 2.9 | 1.39 / 5.3 | 0.76 / 3.3 | 70.35 / 427.7 | MISS ro RMS 70.35 % |
-| sg13_hv_pmos | 0.45 | tt | 2516 | 1.33 / 9.5 | 3.64 / 11.3 | 2.52 / 8.2 | 50.87 / 322.4 | MISS ro RMS 50.87 % |
-| sg13_hv_pmos | 1 | tt | 2318 | 0.84 / 4.9 | 3.07 / 8.9 | 2.41 / 6.7 | 61.74 / 378.6 | MISS ro RMS 61.74 % |
-| sg13_hv_pmos | 2 | tt | 2322 | 0.80 / 4.6 | 3.00 / 8.6 | 2.35 / 6.5 | 62.98 / 360.9 | MISS ro RMS 62.98 % |
-| sg13_hv_pmos | 5 | tt | 2329 | 0.80 / 3.6 | 2.97 / 9.0 | 2.37 / 6.5 | 69.79 / 376.2 | MISS ro RMS 69.79 % |
-| sg13_hv_pmos | 0.45 | ss | 2336 | 1.31 / 9.1 | 4.35 / 12.8 | 3.34 / 8.6 | 46.22 / 286.2 | MISS ro RMS 46.22 % |
-| sg13_hv_pmos | 1 | ss | 2508 | 1.10 / 5.2 | 3.96 / 10.7 | 3.62 / 9.8 | 55.83 / 414.0 | MISS ro RMS 55.83 % |
-| sg13_hv_pmos | 2 | ss | 2508 | 1.12 / 5.4 | 4.02 / 10.4 | 3.74 / 10.3 | 57.79 / 376.5 | MISS ro RMS 57.79 % |
-| sg13_hv_pmos | 5 | ss | 2515 | 1.10 / 3.8 | 3.94 / 10.2 | 3.72 / 10.2 | 65.95 / 390.5 | MISS ro RMS 65.95 % |
-| sg13_hv_pmos | 0.45 | ff | 2526 | 1.44 / 10.9 | 3.35 / 11.2 | 1.98 / 8.6 | 53.24 / 326.8 | MISS ID largest 10.9 %, ro RMS 53.24 % |
-| sg13_hv_pmos | 1 | ff | 2511 | 0.95 / 6.7 | 2.82 / 8.7 | 1.83 / 5.9 | 68.55 / 452.0 | MISS ro RMS 68.55 % |
-| sg13_hv_pmos | 2 | ff | 2523 | 0.98 / 7.3 | 2.79 / 8.5 | 1.77 / 6.2 | 71.20 / 466.3 | MISS ro RMS 71.20 % |
-| sg13_hv_pmos | 5 | ff | 2523 | 1.01 / 6.6 | 2.86 / 8.8 | 1.71 / 6.7 | 74.20 / 451.6 | MISS ro RMS 74.20 % |
-| sg13_lv_nmos | 0.13 | tt | 1316 | 3.27 / 17.8 | 8.37 / 24.2 | 11.22 / 24.4 | 44.67 / 165.1 | MISS ID RMS 3.27 %, ID largest 17.8 %, gm RMS 8.37 %, ro RMS 44.67 % |
-| sg13_lv_nmos | 0.5 | tt | 1339 | 3.28 / 16.2 | 5.30 / 16.7 | 6.35 / 16.7 | 70.13 / 258.4 | MISS ID RMS 3.28 %, ID largest 16.2 %, ro RMS 70.13 % |
-| sg13_lv_nmos | 0.13 | ss | 1337 | 3.65 / 17.8 | 7.97 / 20.2 | 11.05 / 32.8 | 51.19 / 189.7 | MISS ID RMS 3.65 %, ID largest 17.8 %, gm RMS 7.97 %, ro RMS 51.19 % |
-| sg13_lv_nmos | 0.5 | ss | 1306 | 2.86 / 18.2 | 5.48 / 18.4 | 7.03 / 16.5 | 50.16 / 167.5 | MISS ID largest 18.2 %, ro RMS 50.16 % |
-| sg13_lv_nmos | 0.13 | ff | 1305 | 2.81 / 16.9 | 7.75 / 21.9 | 9.93 / 18.5 | 37.17 / 132.3 | MISS ID largest 16.9 %, gm RMS 7.75 %, ro RMS 37.17 % |
-| sg13_lv_nmos | 0.5 | ff | 1232 | 1.86 / 11.1 | 5.46 / 15.7 | 6.38 / 13.6 | 41.61 / 160.0 | MISS ID largest 11.1 %, ro RMS 41.61 % |
+| sg13_hv_nmos | 0.45 | tt | 2493 | 2.97 / 15.3 | 5.66 / 17.7 | 5.17 / 13.3 | 42.11 / 177.5 | MISS ID largest 15.3 %, ro RMS 42.11 % |
+| sg13_hv_nmos | 1 | tt | 2507 | 1.81 / 8.0 | 3.19 / 12.0 | 2.10 / 6.3 | 54.67 / 282.5 | MISS ro RMS 54.67 % |
+| sg13_hv_nmos | 2 | tt | 2497 | 1.00 / 4.7 | 2.30 / 9.4 | 1.47 / 4.7 | 61.67 / 364.2 | MISS ro RMS 61.67 % |
+| sg13_hv_nmos | 5 | tt | 2316 | 0.68 / 5.2 | 2.06 / 7.2 | 1.34 / 4.1 | 62.59 / 371.8 | MISS ro RMS 62.59 % |
+| sg13_hv_nmos | 0.45 | ss | 2489 | 3.02 / 15.1 | 5.71 / 19.7 | 4.81 / 11.8 | 40.12 / 147.0 | MISS ID RMS 3.02 %, ID largest 15.1 %, ro RMS 40.12 % |
+| sg13_hv_nmos | 1 | ss | 2497 | 1.65 / 6.7 | 3.57 / 13.9 | 2.55 / 7.0 | 49.92 / 268.8 | MISS ro RMS 49.92 % |
+| sg13_hv_nmos | 2 | ss | 2317 | 1.01 / 7.0 | 2.91 / 10.5 | 2.04 / 5.8 | 51.73 / 294.7 | MISS ro RMS 51.73 % |
+| sg13_hv_nmos | 5 | ss | 2510 | 1.34 / 3.8 | 3.37 / 9.8 | 2.78 / 7.7 | 61.73 / 388.7 | MISS ro RMS 61.73 % |
+| sg13_hv_nmos | 0.45 | ff | 2493 | 2.92 / 15.8 | 6.06 / 18.6 | 5.76 / 15.7 | 44.61 / 207.0 | MISS ID largest 15.8 %, gm RMS 6.06 %, ro RMS 44.61 % |
+| sg13_hv_nmos | 1 | ff | 2515 | 2.01 / 10.2 | 2.76 / 10.1 | 1.90 / 5.5 | 60.89 / 301.6 | MISS ID largest 10.2 %, ro RMS 60.89 % |
+| sg13_hv_nmos | 2 | ff | 2503 | 1.07 / 5.4 | 1.80 / 7.9 | 1.16 / 3.3 | 68.84 / 399.2 | MISS ro RMS 68.84 % |
+| sg13_hv_nmos | 5 | ff | 2333 | 0.59 / 2.9 | 1.39 / 5.3 | 0.75 / 2.5 | 70.39 / 427.2 | MISS ro RMS 70.39 % |
+| sg13_hv_pmos | 0.45 | tt | 2502 | 1.33 / 9.5 | 3.64 / 11.3 | 2.51 / 7.8 | 50.82 / 321.7 | MISS ro RMS 50.82 % |
+| sg13_hv_pmos | 1 | tt | 2306 | 0.84 / 4.8 | 3.07 / 8.9 | 2.42 / 6.7 | 61.66 / 377.5 | MISS ro RMS 61.66 % |
+| sg13_hv_pmos | 2 | tt | 2310 | 0.80 / 4.6 | 3.00 / 8.6 | 2.35 / 6.5 | 62.85 / 359.6 | MISS ro RMS 62.85 % |
+| sg13_hv_pmos | 5 | tt | 2317 | 0.80 / 3.6 | 2.97 / 9.0 | 2.37 / 6.5 | 69.61 / 374.7 | MISS ro RMS 69.61 % |
+| sg13_hv_pmos | 0.45 | ss | 2324 | 1.31 / 9.1 | 4.35 / 12.8 | 3.34 / 8.6 | 46.19 / 285.6 | MISS ro RMS 46.19 % |
+| sg13_hv_pmos | 1 | ss | 2494 | 1.10 / 5.2 | 3.96 / 10.7 | 3.61 / 9.2 | 55.77 / 412.9 | MISS ro RMS 55.77 % |
+| sg13_hv_pmos | 2 | ss | 2494 | 1.12 / 5.4 | 4.02 / 10.4 | 3.73 / 9.6 | 57.68 / 375.3 | MISS ro RMS 57.68 % |
+| sg13_hv_pmos | 5 | ss | 2501 | 1.10 / 3.8 | 3.94 / 10.2 | 3.71 / 9.6 | 65.80 / 389.1 | MISS ro RMS 65.80 % |
+| sg13_hv_pmos | 0.45 | ff | 2512 | 1.44 / 10.9 | 3.35 / 11.2 | 1.96 / 6.4 | 53.19 / 326.2 | MISS ID largest 10.9 %, ro RMS 53.19 % |
+| sg13_hv_pmos | 1 | ff | 2497 | 0.94 / 6.7 | 2.82 / 8.7 | 1.83 / 5.9 | 68.45 / 450.6 | MISS ro RMS 68.45 % |
+| sg13_hv_pmos | 2 | ff | 2509 | 0.98 / 7.3 | 2.79 / 8.5 | 1.77 / 5.8 | 71.06 / 464.7 | MISS ro RMS 71.06 % |
+| sg13_hv_pmos | 5 | ff | 2509 | 1.00 / 6.6 | 2.86 / 8.8 | 1.71 / 5.7 | 74.02 / 449.8 | MISS ro RMS 74.02 % |
+| sg13_lv_nmos | 0.13 | tt | 1305 | 3.26 / 17.7 | 8.38 / 24.1 | 11.18 / 24.2 | 44.55 / 164.1 | MISS ID RMS 3.26 %, ID largest 17.7 %, gm RMS 8.38 %, ro RMS 44.55 % |
+| sg13_lv_nmos | 0.5 | tt | 1328 | 3.27 / 16.2 | 5.30 / 16.7 | 6.30 / 15.9 | 69.92 / 256.9 | MISS ID RMS 3.27 %, ID largest 16.2 %, ro RMS 69.92 % |
+| sg13_lv_nmos | 0.13 | ss | 1326 | 3.64 / 17.6 | 7.98 / 20.2 | 10.98 / 31.8 | 51.08 / 188.7 | MISS ID RMS 3.64 %, ID largest 17.6 %, gm RMS 7.98 %, ro RMS 51.08 % |
+| sg13_lv_nmos | 0.5 | ss | 1295 | 2.85 / 18.1 | 5.48 / 18.3 | 6.99 / 16.4 | 50.02 / 166.5 | MISS ID largest 18.1 %, ro RMS 50.02 % |
+| sg13_lv_nmos | 0.13 | ff | 1295 | 2.81 / 16.9 | 7.75 / 21.8 | 9.93 / 18.4 | 37.06 / 131.5 | MISS ID largest 16.9 %, gm RMS 7.75 %, ro RMS 37.06 % |
+| sg13_lv_nmos | 0.5 | ff | 1223 | 1.85 / 11.1 | 5.46 / 15.7 | 6.37 / 13.5 | 41.44 / 158.9 | MISS ID largest 11.1 %, ro RMS 41.44 % |
 
 The worst corner of each figure, by RMS error, is listed below.
 
 | Device | L (µm) | ID | gm | gmb | ro |
 |---|---|---|---|---|---|
-| sg13_hv_nmos | 0.45 | ss (3.02 %) | ff (6.06 %) | ff (5.79 %) | ff (44.63 %) |
-| sg13_hv_nmos | 1 | ff (2.01 %) | ss (3.57 %) | ss (2.56 %) | ff (60.90 %) |
-| sg13_hv_nmos | 2 | ff (1.08 %) | ss (2.91 %) | ss (2.05 %) | ff (68.84 %) |
-| sg13_hv_nmos | 5 | ss (1.34 %) | ss (3.37 %) | ss (2.80 %) | ff (70.35 %) |
-| sg13_hv_pmos | 0.45 | ff (1.44 %) | ss (4.35 %) | ss (3.34 %) | ff (53.24 %) |
-| sg13_hv_pmos | 1 | ss (1.10 %) | ss (3.96 %) | ss (3.62 %) | ff (68.55 %) |
-| sg13_hv_pmos | 2 | ss (1.12 %) | ss (4.02 %) | ss (3.74 %) | ff (71.20 %) |
-| sg13_hv_pmos | 5 | ss (1.10 %) | ss (3.94 %) | ss (3.72 %) | ff (74.20 %) |
-| sg13_lv_nmos | 0.13 | ss (3.65 %) | tt (8.37 %) | tt (11.22 %) | ss (51.19 %) |
-| sg13_lv_nmos | 0.5 | tt (3.28 %) | ss (5.48 %) | ss (7.03 %) | tt (70.13 %) |
+| sg13_hv_nmos | 0.45 | ss (3.02 %) | ff (6.06 %) | ff (5.76 %) | ff (44.61 %) |
+| sg13_hv_nmos | 1 | ff (2.01 %) | ss (3.57 %) | ss (2.55 %) | ff (60.89 %) |
+| sg13_hv_nmos | 2 | ff (1.07 %) | ss (2.91 %) | ss (2.04 %) | ff (68.84 %) |
+| sg13_hv_nmos | 5 | ss (1.34 %) | ss (3.37 %) | ss (2.78 %) | ff (70.39 %) |
+| sg13_hv_pmos | 0.45 | ff (1.44 %) | ss (4.35 %) | ss (3.34 %) | ff (53.19 %) |
+| sg13_hv_pmos | 1 | ss (1.10 %) | ss (3.96 %) | ss (3.61 %) | ff (68.45 %) |
+| sg13_hv_pmos | 2 | ss (1.12 %) | ss (4.02 %) | ss (3.73 %) | ff (71.06 %) |
+| sg13_hv_pmos | 5 | ss (1.10 %) | ss (3.94 %) | ss (3.71 %) | ff (74.02 %) |
+| sg13_lv_nmos | 0.13 | ss (3.64 %) | tt (8.38 %) | tt (11.18 %) | ss (51.08 %) |
+| sg13_lv_nmos | 0.5 | tt (3.27 %) | ss (5.48 %) | ss (6.99 %) | tt (69.92 %) |
 
 ## 5 npn13G2 Fit Error
 
@@ -145,36 +145,36 @@ The fitted MOS parameters are listed below. B is in A/V^n per square and ΔL is 
 
 | Device | L (µm) | Corner | VT0 (V) | γ (√V) | 2φF (V) | n | B | λ0 (1/V) | λ1 (1/V²) |
 |---|---|---|---|---|---|---|---|---|---|
-| sg13_hv_nmos | 0.45 | tt | 0.6118 | 0.4184 | 0.7453 | 1.8934 | 4.8732e-05 | 0.1579 | 0.0391 |
-| sg13_hv_nmos | 1 | tt | 0.5367 | 0.5727 | 0.9108 | 2.3977 | 4.3733e-05 | 0.0660 | 0.0238 |
-| sg13_hv_nmos | 2 | tt | 0.5042 | 0.6230 | 0.9756 | 2.4498 | 4.1961e-05 | 0.0291 | 0.0158 |
-| sg13_hv_nmos | 5 | tt | 0.4789 | 0.6482 | 1.0073 | 2.5021 | 4.0563e-05 | 0.0122 | 0.0089 |
-| sg13_hv_nmos | 0.45 | ss | 0.6091 | 0.4418 | 0.7269 | 2.0224 | 3.5155e-05 | 0.1676 | 0.0549 |
-| sg13_hv_nmos | 1 | ss | 0.5161 | 0.6037 | 0.8550 | 2.3974 | 3.1359e-05 | 0.0617 | 0.0338 |
-| sg13_hv_nmos | 2 | ss | 0.4745 | 0.6581 | 0.9275 | 2.4655 | 3.0005e-05 | 0.0288 | 0.0204 |
-| sg13_hv_nmos | 5 | ss | 0.4309 | 0.6755 | 0.8888 | 2.5927 | 2.8113e-05 | 0.0123 | 0.0256 |
-| sg13_hv_nmos | 0.45 | ff | 0.6135 | 0.4005 | 0.7682 | 1.7474 | 6.8951e-05 | 0.1436 | 0.0225 |
-| sg13_hv_nmos | 1 | ff | 0.5469 | 0.5388 | 0.9566 | 2.4398 | 6.2987e-05 | 0.0693 | 0.0107 |
-| sg13_hv_nmos | 2 | ff | 0.5192 | 0.5865 | 1.0217 | 2.5072 | 5.9898e-05 | 0.0311 | 0.0060 |
-| sg13_hv_nmos | 5 | ff | 0.4987 | 0.6099 | 1.0529 | 2.5501 | 5.7792e-05 | 0.0132 | 0.0009 |
-| sg13_hv_pmos | 0.45 | tt | 0.5273 | 0.9574 | 1.1457 | 2.2721 | 1.3077e-05 | 0.0437 | 0.0078 |
-| sg13_hv_pmos | 1 | tt | 0.5699 | 1.0352 | 1.1560 | 2.2395 | 1.2860e-05 | 0.0093 | -0.0143 |
-| sg13_hv_pmos | 2 | tt | 0.5792 | 1.0402 | 1.1499 | 2.2496 | 1.2279e-05 | 0.0044 | -0.0187 |
-| sg13_hv_pmos | 5 | tt | 0.5813 | 1.0376 | 1.1482 | 2.2686 | 1.1801e-05 | 0.0024 | -0.0206 |
-| sg13_hv_pmos | 0.45 | ss | 0.4953 | 0.9938 | 1.0724 | 2.3779 | 1.0028e-05 | 0.0433 | 0.0183 |
-| sg13_hv_pmos | 1 | ss | 0.5075 | 1.0650 | 1.0370 | 2.4078 | 9.2608e-06 | 0.0097 | 0.0018 |
-| sg13_hv_pmos | 2 | ss | 0.5097 | 1.0696 | 1.0298 | 2.4372 | 8.7346e-06 | 0.0044 | -0.0022 |
-| sg13_hv_pmos | 5 | ss | 0.5102 | 1.0667 | 1.0276 | 2.4542 | 8.3676e-06 | 0.0024 | -0.0040 |
-| sg13_hv_pmos | 0.45 | ff | 0.5459 | 0.9126 | 1.2006 | 2.2182 | 1.7365e-05 | 0.0451 | -0.0072 |
-| sg13_hv_pmos | 1 | ff | 0.6180 | 0.9975 | 1.2363 | 2.1107 | 1.8171e-05 | 0.0098 | -0.0287 |
-| sg13_hv_pmos | 2 | ff | 0.6322 | 1.0019 | 1.2211 | 2.1130 | 1.7598e-05 | 0.0046 | -0.0326 |
+| sg13_hv_nmos | 0.45 | tt | 0.6118 | 0.4184 | 0.7458 | 1.8936 | 4.8743e-05 | 0.1580 | 0.0388 |
+| sg13_hv_nmos | 1 | tt | 0.5367 | 0.5726 | 0.9109 | 2.3977 | 4.3737e-05 | 0.0661 | 0.0237 |
+| sg13_hv_nmos | 2 | tt | 0.5042 | 0.6231 | 0.9758 | 2.4498 | 4.1962e-05 | 0.0292 | 0.0157 |
+| sg13_hv_nmos | 5 | tt | 0.4789 | 0.6482 | 1.0073 | 2.5021 | 4.0564e-05 | 0.0122 | 0.0089 |
+| sg13_hv_nmos | 0.45 | ss | 0.6091 | 0.4418 | 0.7275 | 2.0226 | 3.5164e-05 | 0.1677 | 0.0546 |
+| sg13_hv_nmos | 1 | ss | 0.5162 | 0.6037 | 0.8552 | 2.3974 | 3.1362e-05 | 0.0618 | 0.0336 |
+| sg13_hv_nmos | 2 | ss | 0.4745 | 0.6581 | 0.9275 | 2.4655 | 3.0005e-05 | 0.0289 | 0.0203 |
+| sg13_hv_nmos | 5 | ss | 0.4309 | 0.6755 | 0.8888 | 2.5927 | 2.8114e-05 | 0.0123 | 0.0256 |
+| sg13_hv_nmos | 0.45 | ff | 0.6135 | 0.4005 | 0.7689 | 1.7476 | 6.8965e-05 | 0.1437 | 0.0222 |
+| sg13_hv_nmos | 1 | ff | 0.5469 | 0.5388 | 0.9567 | 2.4398 | 6.2994e-05 | 0.0694 | 0.0105 |
+| sg13_hv_nmos | 2 | ff | 0.5192 | 0.5865 | 1.0219 | 2.5072 | 5.9901e-05 | 0.0312 | 0.0060 |
+| sg13_hv_nmos | 5 | ff | 0.4987 | 0.6099 | 1.0530 | 2.5501 | 5.7793e-05 | 0.0133 | 0.0009 |
+| sg13_hv_pmos | 0.45 | tt | 0.5273 | 0.9574 | 1.1458 | 2.2721 | 1.3076e-05 | 0.0438 | 0.0077 |
+| sg13_hv_pmos | 1 | tt | 0.5699 | 1.0351 | 1.1559 | 2.2396 | 1.2859e-05 | 0.0094 | -0.0143 |
+| sg13_hv_pmos | 2 | tt | 0.5791 | 1.0402 | 1.1499 | 2.2496 | 1.2278e-05 | 0.0044 | -0.0187 |
+| sg13_hv_pmos | 5 | tt | 0.5813 | 1.0376 | 1.1482 | 2.2687 | 1.1800e-05 | 0.0024 | -0.0206 |
+| sg13_hv_pmos | 0.45 | ss | 0.4954 | 0.9937 | 1.0725 | 2.3779 | 1.0028e-05 | 0.0434 | 0.0182 |
+| sg13_hv_pmos | 1 | ss | 0.5075 | 1.0650 | 1.0370 | 2.4078 | 9.2606e-06 | 0.0097 | 0.0018 |
+| sg13_hv_pmos | 2 | ss | 0.5097 | 1.0696 | 1.0298 | 2.4372 | 8.7344e-06 | 0.0045 | -0.0022 |
+| sg13_hv_pmos | 5 | ss | 0.5102 | 1.0667 | 1.0276 | 2.4542 | 8.3674e-06 | 0.0024 | -0.0040 |
+| sg13_hv_pmos | 0.45 | ff | 0.5460 | 0.9126 | 1.2007 | 2.2181 | 1.7364e-05 | 0.0452 | -0.0073 |
+| sg13_hv_pmos | 1 | ff | 0.6180 | 0.9975 | 1.2363 | 2.1107 | 1.8170e-05 | 0.0098 | -0.0287 |
+| sg13_hv_pmos | 2 | ff | 0.6322 | 1.0019 | 1.2212 | 2.1130 | 1.7598e-05 | 0.0046 | -0.0326 |
 | sg13_hv_pmos | 5 | ff | 0.6373 | 0.9925 | 1.1966 | 2.1266 | 1.7001e-05 | 0.0025 | -0.0350 |
-| sg13_lv_nmos | 0.13 | tt | 0.4245 | 0.1941 | 0.6180 | 1.7537 | 7.2788e-05 | 0.3021 | -0.0099 |
-| sg13_lv_nmos | 0.5 | tt | 0.2470 | 0.2296 | 0.8282 | 1.8814 | 1.2698e-04 | 0.1736 | 0.0035 |
-| sg13_lv_nmos | 0.13 | ss | 0.4475 | 0.1901 | 0.5546 | 1.6134 | 5.4583e-05 | 0.3083 | 0.0136 |
-| sg13_lv_nmos | 0.5 | ss | 0.2096 | 0.2317 | 0.7371 | 2.0351 | 8.2523e-05 | 0.2200 | 0.0284 |
-| sg13_lv_nmos | 0.13 | ff | 0.4000 | 0.1909 | 0.6551 | 1.9185 | 9.3462e-05 | 0.2998 | -0.0492 |
-| sg13_lv_nmos | 0.5 | ff | 0.2840 | 0.2099 | 0.7242 | 1.7143 | 1.8994e-04 | 0.1687 | -0.0120 |
+| sg13_lv_nmos | 0.13 | tt | 0.4246 | 0.1938 | 0.6182 | 1.7538 | 7.2740e-05 | 0.3036 | -0.0109 |
+| sg13_lv_nmos | 0.5 | tt | 0.2470 | 0.2296 | 0.8291 | 1.8815 | 1.2690e-04 | 0.1744 | 0.0030 |
+| sg13_lv_nmos | 0.13 | ss | 0.4476 | 0.1898 | 0.5542 | 1.6133 | 5.4554e-05 | 0.3098 | 0.0125 |
+| sg13_lv_nmos | 0.5 | ss | 0.2097 | 0.2316 | 0.7378 | 2.0350 | 8.2487e-05 | 0.2211 | 0.0275 |
+| sg13_lv_nmos | 0.13 | ff | 0.4001 | 0.1906 | 0.6547 | 1.9183 | 9.3396e-05 | 0.3012 | -0.0500 |
+| sg13_lv_nmos | 0.5 | ff | 0.2841 | 0.2097 | 0.7246 | 1.7142 | 1.8985e-04 | 0.1696 | -0.0125 |
 
 The fitted npn13G2 parameters per instance are listed below, with IS at the corner's temperature.
 
@@ -186,18 +186,29 @@ The fitted npn13G2 parameters per instance are listed below, with IS at the corn
 
 ## 7 Second Simulation and Hand Calculation
 
-Each device's fitted current and gm at one bias point at tt are compared below with an ngspice .op of that device, with gm read from the device's operating-point output. The fitted npn13G2 gm at 10 µA is compared with IC/(NF·VT).
+Each device's fitted current and gm at one bias point at tt are compared below with an ngspice .op of that device, with gm read from the device's operating-point output. At the same point the sweep's own derivatives, from which the error figures take gm, gds, gmb and the HBT output conductance, are compared with the .op values, the HBT output conductance with two more .op points 5 mV either side in VCE. The fitted npn13G2 gm at 10 µA is compared with IC/(NF·VT). The sg13_hv_pmos voltages are magnitudes.
 
 | Check | Model | Reference | Error | Limit | Result |
 |---|---|---|---|---|---|
-| sg13_hv_nmos l=1u at |VGS| 0.837 V, |VDS| 1.2 V: current against .op | 2.631e-05 | 2.605e-05 | 1.01 % | 10 % | pass |
-| sg13_hv_nmos l=1u at |VGS| 0.837 V, |VDS| 1.2 V: gm against the .op gm | 0.0002103 | 0.0002124 | 1.00 % | 10 % | pass |
-| sg13_hv_pmos l=5u at |VGS| 0.881 V, |VDS| 1.2 V: current against .op | 1.542e-06 | 1.535e-06 | 0.43 % | 10 % | pass |
-| sg13_hv_pmos l=5u at |VGS| 0.881 V, |VDS| 1.2 V: gm against the .op gm | 1.166e-05 | 1.178e-05 | 1.01 % | 10 % | pass |
-| sg13_lv_nmos l=0.13u at |VGS| 0.725 V, |VDS| 0.6 V: current against .op | 0.0008007 | 0.0007894 | 1.44 % | 10 % | pass |
-| sg13_lv_nmos l=0.13u at |VGS| 0.725 V, |VDS| 0.6 V: gm against the .op gm | 0.004681 | 0.004965 | 5.74 % | 10 % | pass |
-| npn13G2 at VBE 0.7266 V, VCE 0.8 V: current against .op | 1e-05 | 1e-05 | 0.02 % | 5 % | pass |
-| npn13G2 at VBE 0.7266 V, VCE 0.8 V: gm against the .op gm | 0.0003743 | 0.0003763 | 0.52 % | 5 % | pass |
+| sg13_hv_nmos l=1u at VGS 0.8 V, VDS 1.2 V, VBS 0: fitted ID against the .op current | 1.925e-05 | 1.895e-05 | 1.55 % | 10 % | pass |
+| sg13_hv_nmos l=1u at VGS 0.8 V, VDS 1.2 V, VBS 0: fitted gm against the .op gm | 0.0001753 | 0.0001748 | 0.24 % | 10 % | pass |
+| sg13_hv_nmos l=1u at VGS 0.8 V, VDS 1.2 V, VBS 0: sweep gm against the .op gm | 0.0001749 | 0.0001748 | 0.02 % | 2 % | pass |
+| sg13_hv_nmos l=1u at VGS 0.8 V, VDS 1.2 V, VBS 0: sweep gds against the .op gds | 1.543e-06 | 1.543e-06 | 0.00 % | 2 % | pass |
+| sg13_hv_nmos l=1u at VGS 0.8 V, VDS 1.2 V, VBS 0: sweep gmb against the .op gmb | 5.123e-05 | 5.122e-05 | 0.01 % | 2 % | pass |
+| sg13_hv_pmos l=5u at VGS 0.9 V, VDS 1.2 V, VBS 0: fitted ID against the .op current | 1.768e-06 | 1.764e-06 | 0.22 % | 10 % | pass |
+| sg13_hv_pmos l=5u at VGS 0.9 V, VDS 1.2 V, VBS 0: fitted gm against the .op gm | 1.259e-05 | 1.276e-05 | 1.35 % | 10 % | pass |
+| sg13_hv_pmos l=5u at VGS 0.9 V, VDS 1.2 V, VBS 0: sweep gm against the .op gm | 1.276e-05 | 1.276e-05 | 0.00 % | 2 % | pass |
+| sg13_hv_pmos l=5u at VGS 0.9 V, VDS 1.2 V, VBS 0: sweep gds against the .op gds | 4.7e-09 | 4.7e-09 | 0.01 % | 2 % | pass |
+| sg13_hv_pmos l=5u at VGS 0.9 V, VDS 1.2 V, VBS 0: sweep gmb against the .op gmb | 6.264e-06 | 6.263e-06 | 0.01 % | 2 % | pass |
+| sg13_lv_nmos l=0.13u at VGS 0.7 V, VDS 0.6 V, VBS 0: fitted ID against the .op current | 0.0006893 | 0.0006727 | 2.47 % | 10 % | pass |
+| sg13_lv_nmos l=0.13u at VGS 0.7 V, VDS 0.6 V, VBS 0: fitted gm against the .op gm | 0.004389 | 0.004554 | 3.62 % | 10 % | pass |
+| sg13_lv_nmos l=0.13u at VGS 0.7 V, VDS 0.6 V, VBS 0: sweep gm against the .op gm | 0.004554 | 0.004554 | 0.01 % | 2 % | pass |
+| sg13_lv_nmos l=0.13u at VGS 0.7 V, VDS 0.6 V, VBS 0: sweep gds against the .op gds | 0.0002412 | 0.0002411 | 0.01 % | 2 % | pass |
+| sg13_lv_nmos l=0.13u at VGS 0.7 V, VDS 0.6 V, VBS 0: sweep gmb against the .op gmb | 0.0005372 | 0.0005372 | 0.00 % | 2 % | pass |
+| npn13G2 at VBE 0.725 V, VCE 0.8 V: fitted IC against the .op current | 9.427e-06 | 9.429e-06 | 0.03 % | 5 % | pass |
+| npn13G2 at VBE 0.725 V, VCE 0.8 V: fitted gm against the .op gm | 0.0003531 | 0.0003549 | 0.50 % | 5 % | pass |
+| npn13G2 at VBE 0.725 V, VCE 0.8 V: sweep gm against the .op gm | 0.0003526 | 0.0003549 | 0.64 % | 2 % | pass |
+| npn13G2 at VBE 0.725 V, VCE 0.8 V: sweep output conductance against .op points 5 mV apart | 8.76e-08 | 8.7e-08 | 0.69 % | 2 % | pass |
 | npn13G2 gm at 10 uA against IC/(NF VT) | 0.0003743 | 0.0003778 | 0.91 % | 2 % | pass |
 
 ## 8 Mismatch Terms
