@@ -209,14 +209,9 @@ def markdown(data):
     lines += ["", "The worst corner of each figure, by RMS error, is listed below.", "",
               "| Device | L (µm) | ID | gm | gmb | ro |", "|---|---|---|---|---|---|"]
     for name, entry in mos.items():
-        lengths = next(iter(entry["corners"].values()))
-        for length in lengths:
-            cells = []
-            for figure in ("id", "gm", "gmb", "ro"):
-                errors = {corner: entry["corners"][corner][length]["errors"][figure] for corner in entry["corners"]}
-                worst = fit.worst_corner(errors)
-                cells.append(f"{worst} ({errors[worst]['rms']:.2f} %)")
-            lines.append(f"| {name} | {length} | " + " | ".join(cells) + " |")
+        for length in next(iter(entry["corners"].values())):
+            errors = {corner: lengths[length]["errors"] for corner, lengths in entry["corners"].items()}
+            lines.append(f"| {name} | {length} | " + _worst_cells(errors, ("id", "gm", "gmb", "ro")) + " |")
 
     # HBT errors
     lines += ["", f"## 5 {fit.HBT} Fit Error", "",
@@ -230,12 +225,8 @@ def markdown(data):
                      + f" | {_misses('hbt', errors)} |")
     lines += ["", "The worst corner of each figure, by RMS error, is listed below.", "",
               "| IC | gm | β | Output conductance |", "|---|---|---|---|"]
-    cells = []
-    for figure in ("ic", "gm", "beta", "go"):
-        errors = {corner: item["errors"][figure] for corner, item in hbt.items()}
-        worst = fit.worst_corner(errors)
-        cells.append(f"{worst} ({errors[worst]['rms']:.2f} %)")
-    lines.append("| " + " | ".join(cells) + " |")
+    errors = {corner: item["errors"] for corner, item in hbt.items()}
+    lines.append("| " + _worst_cells(errors, ("ic", "gm", "beta", "go")) + " |")
     lines += ["", "IS(T) carries each corner's fit to the other temperatures. The RMS error of IC at "
               "VCE 0.8 V at each temperature is given below in percent.", "",
               "| Corner | " + " | ".join(f"{temp:g} °C" for temp in fit.HBT_TEMPS_C) + " |",
@@ -296,6 +287,16 @@ def markdown(data):
         lines.append(f"![{name} at tt](figures/fit_{name}.png)")
         lines.append("")
     return "\n".join(lines).rstrip() + "\n"
+
+
+def _worst_cells(errors, figures):
+    """Worst corner and its RMS error of each figure, from {corner: {figure: error}}."""
+    cells = []
+    for figure in figures:
+        by_corner = {corner: entry[figure] for corner, entry in errors.items()}
+        worst = fit.worst_corner(by_corner)
+        cells.append(f"{worst} ({by_corner[worst]['rms']:.2f} %)")
+    return " | ".join(cells)
 
 
 def _check_row(check):
