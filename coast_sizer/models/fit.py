@@ -338,6 +338,7 @@ def _mos_residuals(vector, sweep, w_um, l_um, masks):
 
 def fit_mos(sweep, w_um, l_um, start):
     """One nth-power parameter set; the fitted range follows the fitted threshold."""
+    # At one length ΔL cannot be told apart from B, so it stays zero.
     params = replace(start, dl_um=0.0)
     for _ in range(RANGE_PASSES):
         masks = (in_range(params, sweep.transfer), in_range(params, sweep.output))
