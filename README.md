@@ -101,3 +101,4 @@ sample count or a fault is added. The table below holds the measured runs.
 | Run | Content | Wall time |
 |---|---|---|
 | `HOME=<empty folder> taskset -c 0,1 .ci/run` on a clean clone of commit b7824b1 | setup, build, extraction, pytest (61 tests, with gm_cell benches at three corners on both netlists and 50-sample mismatch runs at tt and ss), `signoff run` | 83 s |
+| `HOME=<empty folder> taskset -c 0,1 .ci/run` on a clean clone of commit dfa69be | setup, build, compact-model fits (sweeps and noise runs at three corners, pair runs at tt), extraction, pytest (175 tests), `signoff run` with the fit results compared with the committed ones | 143 s |
