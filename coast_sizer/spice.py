@@ -1,6 +1,7 @@
 # ==============================================================================
 # spice.py  batch ngspice runs through spicelib
 # ==============================================================================
+import math
 import os
 import re
 import shutil
@@ -8,6 +9,7 @@ from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
+import numpy as np
 from spicelib.simulators.ngspice_simulator import NGspiceSimulator
 
 from coast_sizer import kit
@@ -138,3 +140,28 @@ def run_all(jobs, workers=2):
         return [run(job) for job in jobs]
     with ProcessPoolExecutor(max_workers=workers) as pool:
         return list(pool.map(run, jobs))
+
+
+def read_table(path, names):
+    """Columns of a wrdata table written with vector names, the scale first."""
+    path = Path(path)
+    if not path.is_file():
+        raise SimulationError(f"table {path} does not exist")
+    lines = [line for line in path.read_text(errors="replace").splitlines() if line.strip()]
+    if len(lines) < 3:
+        raise SimulationError(f"table {path} is empty")
+    header = lines[0].split()
+    if header[1:] != list(names):
+        raise SimulationError(f"table {path} holds {header[1:]} where {list(names)} were written")
+    rows = []
+    for number, line in enumerate(lines[1:], 2):
+        try:
+            values = [float(word) for word in line.split()]
+        except ValueError:
+            raise SimulationError(f"table {path}, line {number}: not a number: {line.strip()!r}") from None
+        if len(values) != len(names) + 1:
+            raise SimulationError(f"table {path}, line {number}: garbled row {line.strip()!r}")
+        if not all(math.isfinite(value) for value in values):
+            raise SimulationError(f"table {path}, line {number}: a value is not finite: {line.strip()!r}")
+        rows.append(values)
+    return np.array(rows)

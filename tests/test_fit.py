@@ -131,18 +131,18 @@ def test_unusable_error_figure_fails(measured):
 # ------------------------------------------------------------------------------
 @pytest.mark.parametrize("name, message", [
     ("fit_sweep_text.txt", "not a number"),
-    ("fit_sweep_nan.txt", "garbled row"),
+    ("fit_sweep_nan.txt", "not finite"),
     ("fit_sweep_empty.txt", "empty"),
     ("fit_sweep_short_row.txt", "garbled row"),
     ("fit_sweep_other_vector.txt", "where"),
 ])
 def test_garbled_sweep_fails(name, message):
-    with pytest.raises(fit.FitError, match=message):
-        fit.read_table(CASES / name, ["id"])
+    with pytest.raises(spice.SimulationError, match=message):
+        spice.read_table(CASES / name, ["id"])
 
 
 def test_missing_sweep_fails(tmp_path):
-    with pytest.raises(fit.FitError, match="does not exist"):
+    with pytest.raises(spice.SimulationError, match="does not exist"):
         fit.load_mos(tmp_path, NMOS)
 
 

@@ -6,7 +6,7 @@ import math
 import numpy as np
 import pytest
 
-from coast_sizer import kit
+from coast_sizer import kit, spice
 from coast_sizer.models import flicker
 
 from conftest import CASES, workers
@@ -44,11 +44,11 @@ def test_spectrum_with_a_bump_fails():
 @pytest.mark.parametrize("name, message", [
     ("flicker_spectrum_missing.txt", "does not exist"),
     ("flicker_spectrum_empty.txt",   "is empty"),
-    ("flicker_spectrum_text.txt",    "non-numeric"),
-    ("flicker_spectrum_nan.txt",     "NaN"),
+    ("flicker_spectrum_text.txt",    "not a number"),
+    ("flicker_spectrum_nan.txt",     "not finite"),
 ])
 def test_unusable_spectrum_file_fails(name, message):
-    with pytest.raises(flicker.FlickerError, match=message):
+    with pytest.raises(spice.SimulationError, match=message):
         flicker.read_spectrum(CASES / name)
 
 

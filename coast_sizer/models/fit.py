@@ -154,30 +154,6 @@ def _header(corner, temp_c=None):
 # ------------------------------------------------------------------------------
 # Sweep tables
 # ------------------------------------------------------------------------------
-def read_table(path, names):
-    """Columns of a wrdata file with the sweep first, checked for shape and values."""
-    path = Path(path)
-    if not path.is_file():
-        raise FitError(f"sweep {path} does not exist")
-    lines = path.read_text(errors="replace").splitlines()
-    if len(lines) < 3:
-        raise FitError(f"sweep {path} is empty")
-    header = lines[0].split()
-    if header[1:] != list(names):
-        raise FitError(f"sweep {path} holds {header[1:]} where {list(names)} were written")
-    rows = []
-    for number, line in enumerate(lines[1:], 2):
-        words = line.split()
-        try:
-            values = [float(word) for word in words]
-        except ValueError:
-            raise FitError(f"sweep {path}, line {number}: not a number: {line.strip()!r}") from None
-        if len(values) != len(names) + 1 or not all(math.isfinite(value) for value in values):
-            raise FitError(f"sweep {path}, line {number}: garbled row {line.strip()!r}")
-        rows.append(values)
-    return np.array(rows)
-
-
 def _curves(table, inner, outer):
     """Splits a nested sweep into its curves and checks both grids."""
     if table.shape[0] != inner.size * outer.size:
@@ -210,19 +186,19 @@ def load_mos(folder, device):
     transfer = []
     pairs = [(vbs, vds) for vbs in VBS_VALUES for vds in device.vds_transfer]
     for index, (vbs, vds) in enumerate(pairs):
-        table = read_table(Path(folder) / f"transfer_{index}.txt", ["id"])
+        table = spice.read_table(Path(folder) / f"transfer_{index}.txt", ["id"])
         (curve,) = _curves(table * [sign, 1], vgs_grid, np.zeros(1))
         columns = np.column_stack([curve[:, 0], np.full(len(curve), vds), np.full(len(curve), vbs), curve[:, 1]])
         transfer.append(_inner(columns, np.gradient(curve[:, 1], curve[:, 0])))
 
     output = []
-    table = read_table(Path(folder) / "output.txt", ["id"])
+    table = spice.read_table(Path(folder) / "output.txt", ["id"])
     for vgs, curve in zip(gates, _curves(table * [sign, 1], vgs_grid, gates)):
         columns = np.column_stack([np.full(len(curve), vgs), curve[:, 0], np.zeros(len(curve)), curve[:, 1]])
         output.append(_inner(columns, np.gradient(curve[:, 1], curve[:, 0])))
 
     body = []
-    table = read_table(Path(folder) / "body.txt", ["id"])
+    table = spice.read_table(Path(folder) / "body.txt", ["id"])
     vbs_grid = _grid(BODY_FROM, BODY_TO, STEP_V)
     for vgs, curve in zip(gates, _curves(table * [sign, 1], vbs_grid, gates)):
         columns = np.column_stack([np.full(len(curve), vgs), np.full(len(curve), device.vds_body), curve[:, 0],
@@ -243,7 +219,7 @@ def load_hbt(folder, temp_c):
     vbe_grid = _grid(*HBT_VBE_SWEEP)
     rows = []
     for index, vce in enumerate(HBT_VCE_GUMMEL):
-        table = read_table(Path(folder) / f"gummel_{index}.txt", ["ic", "ib"])
+        table = spice.read_table(Path(folder) / f"gummel_{index}.txt", ["ic", "ib"])
         (curve,) = _curves(table, vbe_grid, np.zeros(1))
 
         # The slope of ln IC is nearly constant, so its central difference
@@ -257,7 +233,7 @@ def load_hbt(folder, temp_c):
         rows.append(_inner(columns, gm))
 
     output = []
-    table = read_table(Path(folder) / "output.txt", ["ic", "ib"])
+    table = spice.read_table(Path(folder) / "output.txt", ["ic", "ib"])
     vbe_output = _grid(*HBT_VBE_OUTPUT)
     for vbe, curve in zip(vbe_output, _curves(table, _grid(0.0, HBT_VCE_MAX, STEP_V), vbe_output)):
         columns = np.column_stack([np.full(len(curve), vbe), curve[:, 0], curve[:, 1], curve[:, 2]])

@@ -129,29 +129,8 @@ def fit_spectrum(freq, density):
 
 
 def read_spectrum(path):
-    """Frequency and density columns of a wrdata table with vector names."""
-    path = Path(path)
-    if not path.is_file():
-        raise FlickerError(f"spectrum file {path} does not exist")
-    lines = [line.split() for line in path.read_text(errors="replace").splitlines() if line.strip()]
-    if not lines:
-        raise FlickerError(f"spectrum file {path} is empty")
-    if lines[0] != ["frequency", "density"]:
-        raise FlickerError(f"spectrum file {path} does not start with the columns frequency and density")
-    if len(lines) == 1:
-        raise FlickerError(f"spectrum file {path} holds no rows")
-
-    rows = []
-    for number, fields in enumerate(lines[1:], start=1):
-        if len(fields) != 2:
-            raise FlickerError(f"spectrum file {path} row {number}: {len(fields)} columns, 2 expected")
-        try:
-            rows.append([float(value) for value in fields])
-        except ValueError:
-            raise FlickerError(f"spectrum file {path} row {number}: non-numeric entry {fields}") from None
-    table = np.array(rows)
-    if not np.all(np.isfinite(table)):
-        raise FlickerError(f"spectrum file {path} holds a NaN or infinite entry")
+    """Frequency and density columns of the noise run's table."""
+    table = spice.read_table(path, ["density"])
     return table[:, 0], table[:, 1]
 
 

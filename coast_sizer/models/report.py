@@ -186,11 +186,9 @@ def markdown(data):
         "",
         "| Figure | RMS | Largest |", "|---|---|---|",
     ]
-    names = {"id": "MOS ID", "gm": "gm", "gmb": "MOS gmb", "ro": "MOS ro", "ic": "HBT IC", "beta": "HBT β",
-             "go": "HBT output conductance"}
     for kind, figures in data["limits_percent"].items():
         for figure, limit in figures.items():
-            label = f"{'MOS' if kind == 'mos' else 'HBT'} gm" if figure == "gm" else names[figure]
+            label = "HBT output conductance" if figure == "go" else f"{kind.upper()} {LABELS[figure]}"
             lines.append(f"| {label} | {_limit(limit['rms'])} | {_limit(limit['max'])} |")
 
     # MOS errors
@@ -420,7 +418,8 @@ def plot_mos(pyplot, device, corner_entry, path):
 
 
 def plot_hbt(pyplot, entry, path):
-    params, sweep = entry["params"], entry["sweeps"][27.0]
+    params = entry["params"]
+    sweep = entry["sweeps"][params.t_ref_c]
     figure, (left, right) = pyplot.subplots(1, 2, figsize=(7.5, 3.0))
     curve = sweep.gummel[np.isclose(sweep.gummel[:, 1], fit.HBT_CHECK_VCE)]
     curve = curve[(curve[:, 2] > 1e-10) & (curve[:, 2] < 3e-4)]
@@ -438,7 +437,8 @@ def plot_hbt(pyplot, entry, path):
                    color="C0")
 
     _finish(pyplot, figure, path,
-            (left, "VBE (V)", "current (A)", f"{fit.HBT}, Nx = 1, VCE = {fit.HBT_CHECK_VCE:g} V, 27 °C"),
+            (left, "VBE (V)", "current (A)",
+             f"{fit.HBT}, Nx = 1, VCE = {fit.HBT_CHECK_VCE:g} V, {sweep.temp_c:g} °C"),
             (right, "IC (A)", "gm/IC (1/V)", "gm/IC, ngspice (o) and model (line)"))
 
 
