@@ -8,8 +8,12 @@ SIZES        := 1 4 5 41 117
 
 SOURCES      := design/lpf.json $(wildcard coast_sizer/*.py coast_sizer/*/*.py)
 ROLES        := gm_cell gm_int
-NETLISTS     := $(ROLES:%=build/cells/%.spice) $(SIZES:%=build/cells/gm_cell_n%.spice)
-LAYOUTS      := $(ROLES:%=build/gds/%.gds) $(SIZES:%=build/gds/gm_cell_n%.gds)
+LOADS        := node_load1 node_load2
+ARRAYS       := cap_array_a1 cap_array_a2 cap_array_b1 cap_array_b2
+NODE_CELLS   :=
+NETLISTS     := $(ROLES:%=build/cells/%.spice) $(SIZES:%=build/cells/gm_cell_n%.spice) $(NODE_CELLS:%=build/cells/%.spice)
+LAYOUTS      := $(ROLES:%=build/gds/%.gds) $(SIZES:%=build/gds/gm_cell_n%.gds) $(NODE_CELLS:%=build/gds/%.gds)
+EXTRACTED    := gm_cell $(NODE_CELLS)
 KLAYOUT_RUN  := KLAYOUT_PATH=$(KIT_KLAYOUT) KLAYOUT_PYTHONPATH=$(CURDIR) klayout -zz
 
 FITS         := build/models/fits.json
@@ -47,6 +51,9 @@ build/cells/gm_cell.spice build/cells/gm_int.spice: build/cells/%.spice: $(SOURC
 build/cells/gm_cell_n%.spice: $(SOURCES)
 	$(PYTHON) -m coast_sizer.cli netlist --n $* --name gm_cell_n$* --out $@
 
+$(LOADS:%=build/cells/%.spice) $(ARRAYS:%=build/cells/%.spice) build/cells/bias.spice: build/cells/%.spice: $(SOURCES)
+	$(PYTHON) -m coast_sizer.cli netlist --cell $* --out $@
+
 # ------------------------------------------------------------------------------
 # Layouts
 # ------------------------------------------------------------------------------
@@ -59,6 +66,18 @@ build/gds/gm_cell.gds build/gds/gm_int.gds: build/gds/%.gds: layout/gm_cell.py $
 build/gds/gm_cell_n%.gds: layout/gm_cell.py $(SOURCES)
 	@mkdir -p $(@D)
 	$(KLAYOUT_RUN) -rd out=$@ -rd n=$* -rd name=gm_cell_n$* -r layout/gm_cell.py
+
+$(LOADS:%=build/gds/%.gds): build/gds/%.gds: layout/node_load.py $(SOURCES)
+	@mkdir -p $(@D)
+	$(KLAYOUT_RUN) -rd out=$@ -rd cell=$* -r layout/node_load.py
+
+$(ARRAYS:%=build/gds/%.gds): build/gds/%.gds: layout/cap_array.py $(SOURCES)
+	@mkdir -p $(@D)
+	$(KLAYOUT_RUN) -rd out=$@ -rd cell=$* -r layout/cap_array.py
+
+build/gds/bias.gds: layout/bias.py $(SOURCES)
+	@mkdir -p $(@D)
+	$(KLAYOUT_RUN) -rd out=$@ -rd cell=bias -r layout/bias.py
 
 # ------------------------------------------------------------------------------
 # Compact-model fits
@@ -90,7 +109,7 @@ proxy: | .venv/installed
 # Extraction, benches and tests
 # ------------------------------------------------------------------------------
 extract: build
-	signoff extract signoff/lpf.toml gm_cell
+	signoff extract signoff/lpf.toml $(EXTRACTED)
 
 benches: extract
 	$(PYTHON) -m coast_sizer.cli characterise --jobs $(JOBS) --mismatch tt,ss

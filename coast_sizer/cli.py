@@ -7,7 +7,7 @@ import sys
 import time
 from pathlib import Path
 
-from coast_sizer import cellbench, kit, proxy, spice
+from coast_sizer import cellbench, cells, kit, proxy, spice
 from coast_sizer import design as design_file
 from coast_sizer.filter import cell, emit, problem, sizing
 from coast_sizer.models import fit, flicker, mismatch, report
@@ -16,18 +16,47 @@ from coast_sizer.models import fit, flicker, mismatch, report
 def _netlist(args):
     design = design_file.load(args.design)
     name = args.name or args.cell
-    path = emit.write_gm_cell(design, args.out, n=args.n, name=name, cell_name=args.cell)
+    if args.cell in cells.CELLS:
+        path = Path(args.out)
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text("\n".join(cells.module(args.cell).lines(design, args.cell)) + "\n")
+    else:
+        path = emit.write_gm_cell(design, args.out, n=args.n, name=name, cell_name=args.cell)
     print(f"wrote {path}")
 
 
-def _characterise(args):
-    design = design_file.load(args.design)
+def _corners(args):
     corners = kit.corners(args.corners_file)
     if args.corners:
         unknown = set(args.corners) - set(corners)
         if unknown:
             raise design_file.DesignError(f"unknown corner {', '.join(sorted(unknown))}")
         corners = {name: corners[name] for name in args.corners}
+    return corners
+
+
+def _bench(args):
+    design = design_file.load(args.design)
+    module = cells.module(args.cell)
+    netlist = args.netlist or f"cells/{args.cell}.spice"
+    folder = Path(args.out) / f"{args.cell}_{args.view}"
+    figures, checks = module.characterise(design, args.cell, netlist, _corners(args), folder, workers=args.jobs)
+    command = "coast-sizer " + shlex.join(args.argv)
+    report = cellbench.write_report(Path(args.out) / f"{args.cell}_{args.view}.md",
+                                    f"{args.cell} on the {args.view} netlist", figures, checks, command)
+    if args.figures:
+        for path in module.plot(design, args.cell, folder, Path(args.figures)):
+            print(f"wrote {path}")
+    for check in checks:
+        print(f"{'pass' if check.passed else 'MISS'}  {check.name}: {check.measured:.4g} "
+              f"(expected {check.expected:.4g}, {check.limit})")
+    print(f"wrote {report}")
+    return 0 if all(check.passed for check in checks) else 1
+
+
+def _characterise(args):
+    design = design_file.load(args.design)
+    corners = _corners(args)
     mismatch = [name for name in args.mismatch if name in corners]
     folder = Path(args.out) / args.view
     figures, checks = cellbench.characterise(
@@ -89,7 +118,7 @@ def main(argv=None):
     parser.add_argument("--design", default="design/lpf.json")
     commands = parser.add_subparsers(dest="command", required=True)
 
-    netlist = commands.add_parser("netlist", help="write the gm_cell schematic netlist")
+    netlist = commands.add_parser("netlist", help="write a cell's schematic netlist")
     netlist.add_argument("--out", required=True)
     netlist.add_argument("--n", type=int, default=None, help="override N, for layout test cells")
     netlist.add_argument("--cell", default="gm_cell", help="cell of the design file")
@@ -108,6 +137,17 @@ def main(argv=None):
     bench.add_argument("--jobs", type=int, default=2)
     bench.add_argument("--out", default="build/characterise")
     bench.set_defaults(run=_characterise)
+
+    benches = commands.add_parser("bench", help="run the benches of a node or bias cell")
+    benches.add_argument("cell", help=", ".join(cells.CELLS))
+    benches.add_argument("--netlist", default=None, help="cells/CELL.spice by default")
+    benches.add_argument("--view", default="schematic", help="name of the netlist's view, for the report")
+    benches.add_argument("--corners-file", default=str(kit.LIMITS))
+    benches.add_argument("--corners", type=lambda text: text.split(","), default=None)
+    benches.add_argument("--jobs", type=int, default=2)
+    benches.add_argument("--out", default="build/bench")
+    benches.add_argument("--figures", default=None, help="folder for the datasheet plots")
+    benches.set_defaults(run=_bench)
 
     fitting = commands.add_parser("fit", help="fit the compact models to the kit and write the error report")
     fitting.add_argument("--out", default=".", help="folder that receives models/ and doc/")

@@ -1,11 +1,11 @@
 # ==============================================================================
 # gm_cell.py  gm_cell layout, common-centroid HBT pair
 # ==============================================================================
-import math
-
 import klayout.db as db
 
 from coast_sizer import design as design_file
+from coast_sizer.drawing import (ACTIV, CONT, CUT, ENDCAP, GATPOLY, METAL1, METAL2, METAL4, METALS,
+                                 PSD, RING_PSD, RING_WIDTH, VIA, VIA2, VIA_SPACE, Canvas, around, snap, um)
 from coast_sizer.floorplan import hbt_array
 
 # ------------------------------------------------------------------------------
@@ -16,31 +16,6 @@ output_path = settings["out"]
 sizes       = design_file.load(settings.get("design", "design/lpf.json")).cell(settings.get("cell", "gm_cell"))
 count       = int(settings.get("n", sizes.n))
 cell_name   = settings.get("name", "gm_cell")
-
-# ------------------------------------------------------------------------------
-# Layers and rules
-# ------------------------------------------------------------------------------
-ACTIV     = (1, 0)
-GATPOLY   = (5, 0)
-CONT      = (6, 0)
-METAL1    = (8, 0)
-METAL2    = (10, 0)
-PSD       = (14, 0)
-VIA1      = (19, 0)
-VIA2      = (29, 0)
-METAL3    = (30, 0)
-VIA3      = (49, 0)
-METAL4    = (50, 0)
-TEXT      = 25
-METALS    = [METAL1, METAL2, METAL3, METAL4]
-VIAS      = [VIA1, VIA2, VIA3]
-
-GRID      = 0.005
-CUT       = 0.16
-CUT_SPACE = 0.20
-VIA       = 0.19
-VIA_SPACE = 0.22
-ENDCAP    = 0.05
 
 # ------------------------------------------------------------------------------
 # Floorplan
@@ -73,8 +48,6 @@ STRAP_SHIFT = 1.2    # straps off the side dummy centre
 
 # guard ring
 RING_MARGIN = 0.6
-RING_WIDTH  = 0.7
-RING_PSD    = 0.1
 
 # degeneration, tail and tap
 RE_GAP      = 1.0    # half gap at MID
@@ -87,85 +60,13 @@ TAP_WIDTH   = 1.0
 TAP_CLEAR   = 1.0    # tap to tail, Activ
 
 
-def snap(value):
-    return round(value / GRID) * GRID
-
-
-def um(value):
-    return f"{value:g}u"
-
-
 # ------------------------------------------------------------------------------
-# Drawing helpers
+# Canvas
 # ------------------------------------------------------------------------------
-layout = db.Layout()
-layout.dbu = 0.001
-layout.technology_name = "sg13g2"
-top = layout.create_cell(cell_name)
-
-
-def layer(pair):
-    return layout.layer(pair[0], pair[1])
-
-
-def rect(pair, x1, y1, x2, y2):
-    box = db.DBox(snap(min(x1, x2)), snap(min(y1, y2)), snap(max(x1, x2)), snap(max(y1, y2)))
-    top.shapes(layer(pair)).insert(box)
-    return box
-
-
-def fill(pair, box):
-    return rect(pair, box.left, box.bottom, box.right, box.top)
-
-
-def around(x, y, width, height):
-    return db.DBox(snap(x - width / 2), snap(y - height / 2), snap(x + width / 2), snap(y + height / 2))
-
-
-def label(pair, text, x, y):
-    top.shapes(layout.layer(pair[0], TEXT)).insert(db.DText(text, snap(x), snap(y)))
-
-
-def cuts(pair, box, size, space, margin):
-    inner_width = box.width() - 2 * margin
-    inner_height = box.height() - 2 * margin
-    if min(inner_width, inner_height) < size - 1e-6:
-        raise ValueError(f"no room for a cut of {pair} in {box}")
-    pitch = size + space
-    across = int(math.floor((inner_width - size) / pitch + 1e-6)) + 1
-    along = int(math.floor((inner_height - size) / pitch + 1e-6)) + 1
-    left = box.center().x - ((across - 1) * pitch + size) / 2
-    bottom = box.center().y - ((along - 1) * pitch + size) / 2
-    for i in range(across):
-        for j in range(along):
-            x = left + i * pitch
-            y = bottom + j * pitch
-            rect(pair, x, y, x + size, y + size)
-
-
-def stack(box, low, high):
-    """Vias from metal level low to high, with a pad of box on each level."""
-    for level in range(low, high + 1):
-        fill(METALS[level - 1], box)
-    for level in range(low, high):
-        cuts(VIAS[level - 1], box, VIA, VIA_SPACE, ENDCAP)
-
-
-def pcell(name, params):
-    cell = layout.create_cell(name, "SG13_dev", params)
-    if cell is None:
-        raise RuntimeError(f"{name} is not in SG13_dev; KLAYOUT_PATH must hold the kit's klayout folder")
-    return cell
-
-
-def place(cell, trans):
-    top.insert(db.DCellInstArray(cell.cell_index(), trans))
-
-
-def boxes(cell, pair, trans=db.DTrans()):
-    region = db.Region(cell.begin_shapes_rec(layer(pair)))
-    region.merge()
-    return [polygon.bbox().to_dtype(layout.dbu).transformed(trans) for polygon in region.each()]
+canvas = Canvas(cell_name)
+layout, top = canvas.layout, canvas.top
+rect, fill, label, cuts = canvas.rect, canvas.fill, canvas.label, canvas.cuts
+stack, pcell, place, boxes = canvas.stack, canvas.pcell, canvas.place, canvas.boxes
 
 
 # ------------------------------------------------------------------------------
@@ -215,25 +116,7 @@ for row in range(len(rows)):
 # Guard ring
 # ------------------------------------------------------------------------------
 ring_inner = array_psd.enlarged(RING_MARGIN, RING_MARGIN)
-ring_outer = ring_inner.enlarged(RING_WIDTH, RING_WIDTH)
-ring_sides = [
-    db.DBox(ring_outer.left, ring_inner.top, ring_outer.right, ring_outer.top),
-    db.DBox(ring_outer.left, ring_outer.bottom, ring_outer.right, ring_inner.bottom),
-    db.DBox(ring_outer.left, ring_inner.bottom, ring_inner.left, ring_inner.top),
-    db.DBox(ring_inner.right, ring_inner.bottom, ring_outer.right, ring_inner.top),
-]
-ring = db.Region()
-for side in ring_sides:
-    ring.insert(side.to_itype(layout.dbu))
-ring.merge()
-top.shapes(layer(ACTIV)).insert(ring)
-top.shapes(layer(METAL1)).insert(ring)
-
-# contacts, the left and right sides held off the corner rows
-for side in ring_sides[:2]:
-    cuts(CONT, side, CUT, CUT_SPACE, (RING_WIDTH - CUT) / 2)
-for side in ring_sides[2:]:
-    cuts(CONT, side.enlarged(0, -0.1), CUT, CUT_SPACE, (RING_WIDTH - CUT) / 2)
+ring_outer, _ = canvas.guard_ring(ring_inner, RING_WIDTH, psd=False)
 
 # One pSD sheet over ring and array closes the gaps between the HBT footprints
 # (pSD.b). It is cut back from every TRANS window, because the PCell leaves
@@ -242,7 +125,7 @@ psd_sheet = db.Region(ring_outer.enlarged(RING_PSD, RING_PSD).to_itype(layout.db
 for row in range(len(rows)):
     for x in column_x:
         psd_sheet -= db.Region(local_box(row, x, HBT_TRANS).to_itype(layout.dbu))
-top.shapes(layer(PSD)).insert(psd_sheet)
+canvas.region(PSD, psd_sheet)
 
 # ------------------------------------------------------------------------------
 # Dummy ties
@@ -459,6 +342,5 @@ label(METAL1, "VSS",  0,                      ring_outer.top - RING_WIDTH / 2)
 # ------------------------------------------------------------------------------
 # Output
 # ------------------------------------------------------------------------------
-layout.write(output_path)
-size = top.dbbox()
+size = canvas.write(output_path)
 print(f"{cell_name}: N = {count}, {size.width():.2f} x {size.height():.2f} um")
