@@ -5,7 +5,7 @@ import json
 
 import pytest
 
-from coast_sizer import design, floorplan, kit
+from coast_sizer import cells, cli, design, floorplan, kit
 from coast_sizer.filter import emit
 
 from conftest import CASES
@@ -107,3 +107,16 @@ def test_design_file_without_cells_fails(tmp_path):
     path.write_text(json.dumps(data))
     with pytest.raises(design.DesignError, match="section 'cells' is missing"):
         design.load(path)
+
+
+# ------------------------------------------------------------------------------
+# Node and bias cells
+# ------------------------------------------------------------------------------
+def test_unknown_node_cell_fails():
+    with pytest.raises(design.DesignError, match="no cell 'nokit_load'"):
+        cells.module("nokit_load")
+
+
+def test_bench_of_an_unknown_cell_exits_with_an_error(capsys):
+    assert cli.main(["bench", "nokit_load"]) == 2
+    assert "no cell 'nokit_load'" in capsys.readouterr().err
