@@ -107,7 +107,9 @@ def tail_devices(netlist):
     for line in _cell_lines(netlist):
         words = [word for word in line.lower().split() if "=" not in word]
         if words[0].startswith("x") and len(words) >= 3:
-            instances.append((words[0], words[-1], words[1:-1]))
+            # resistance extraction splits a net into NET__* pieces
+            nodes = [node.split("__")[0] for node in words[1:-1]]
+            instances.append((words[0], words[-1], nodes))
 
     tails = [(name, model) for name, model, nodes in instances
              if model == "sg13_hv_nmos" and len(nodes) == 4 and nodes[1] == "vbn"]

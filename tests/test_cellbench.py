@@ -115,6 +115,11 @@ def test_tail_fingers_of_an_extracted_netlist():
         ("x0", "sg13_hv_nmos"), ("x4", "sg13_hv_nmos"), ("x1", "rppd")]
 
 
+def test_tail_of_a_netlist_with_net_pieces():
+    assert cellbench.tail_devices(CASES / "gm_cell_net_pieces.spice") == [
+        ("x0", "sg13_hv_nmos"), ("x1", "sg13_hv_nmos"), ("x6", "rppd")]
+
+
 def test_cell_without_tail_fails():
     with pytest.raises(cellbench.BenchError, match="no sg13_hv_nmos"):
         cellbench.tail_devices(CASES / "gm_cell_no_tail.spice")
