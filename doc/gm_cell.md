@@ -117,8 +117,10 @@ cells of the same script at gm_cell's other sizes.
 
 The width is set by the two Re halves end to end. The sizer counts 31 fF of
 OUTP to OUTN coupling per 16 devices of a side, which gives 108.5 fF at
-N = 56 against the 113.5 fF extracted. Extraction takes capacitance only,
-without wire resistance.
+N = 56 against the 113.5 fF extracted. These figures come from the
+capacitance-only extraction. Both roles are now extracted with wire
+resistance as well (`parasitics = "rc"`), except the wires to the npn13G2
+terminals, which Magic leaves without resistance.
 
 ## 6 Bench Results
 
@@ -143,12 +145,27 @@ the offset and the tail's share of the noise. gm_int has no bench run yet.
 | Tail drain, MID (V) | 0.723 | 0.793 | 0.638 | |
 | Noise at 100 kHz (nV/√Hz) | 17.19 | 19.96 | 14.17 | 17.10 at tt, within 20 % |
 | Tail share of the output noise, schematic | 1e-22 | 8e-22 | 1e-21 | below 0.01 |
-| Tail share of the output noise, extracted | 2e-20 | 4e-20 | 5e-21 | below 0.01 |
+| Tail share of the output noise, extracted (capacitance only) | 2e-20 | 4e-20 | 5e-21 | below 0.01 |
 | Output current at +150 mV over G·150 mV | 0.972 | 0.978 | 0.964 | |
 
 G moves with rppd over the corners (wcs at ss, bcs at ff), because the bench
 holds It fixed. In the filter the bias reference makes It track rppd, so G
 tracks 1/R.
+
+The extraction with wire resistance was run through the same command with
+`--jobs 1` after commit 8c16e30. It gives the figures below, and the
+same offset sigmas as the capacitance-only extraction. The tail's share of
+the noise rises to about 1e-7, because the split VSS net now has resistance
+between the tail's degeneration and the other VSS pieces, but it stays five
+orders below the limit.
+
+| Figure, extracted with resistance | tt | ss | ff | Limit or model |
+|---|---|---|---|---|
+| It per side (µA) | 12.86 | 12.90 | 12.80 | 13.0 from the mirror |
+| G (µS) | 50.40 | 44.51 | 58.17 | 50.95 at tt, within 10 % |
+| Highest VCE over ±160 mV (V) | 0.682 | 0.600 | 0.778 | below 1.5 |
+| Noise at 100 kHz (nV/√Hz) | 17.23 | 20.00 | 14.20 | 17.10 at tt, within 20 % |
+| Tail share of the output noise | 5.7e-8 | 4.5e-8 | 7.1e-8 | below 0.01 |
 
 The offset sigma over 50 mismatch samples (seeds 1 to 50) is given below.
 
@@ -177,7 +194,9 @@ crossings is 0.894 V.
 - The mismatch runs at tt and ss cover the cell only.
 - gm_int is drawn, checked by DRC, LVS and extraction and compared with the
   sizer through the ideal-element channel, but its own benches are not run.
-- Extraction gives capacitance only. Wire resistance is not simulated.
+- Magic extracts no resistance in the wires to the npn13G2 terminals, so the
+  collector, base and emitter tracks of the array are simulated with their
+  capacitance only.
 - At ss the dummy HBTs, whose terminals are all on VSS, make ngspice report a
   singular matrix during the operating point search. ngspice recovers by its
   own stepping and the figures agree with the other corners' trends, but the
