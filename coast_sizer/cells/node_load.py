@@ -1,8 +1,22 @@
 # ==============================================================================
 # node_load.py  integrator node loads with common-mode feedback
 # ==============================================================================
+import math
+import statistics
+from pathlib import Path
+
+import numpy as np
+
 from coast_sizer.design import DesignError
-from coast_sizer.filter import cell
+from coast_sizer.models import kitlib
+
+# The layout script imports this module inside KLayout, whose Python lacks
+# spicelib and scipy, so the benches' modules are left out there.
+try:
+    from coast_sizer import cellbench, spice
+    from coast_sizer.filter import cell
+except ModuleNotFoundError:
+    cellbench = spice = cell = None
 
 PORTS = "OUTP OUTN VCM VBC VDD VSS"
 NODES = {"node_load1": "A1", "node_load2": "A2"}
@@ -16,9 +30,16 @@ TAIL_L_UM      = 1.0
 TAIL_FINGER_UM = 5.0
 TAIL_DROP_V    = 0.2
 TAIL_RS_W_UM   = 2.0
-PAIR_W_UM      = 40.0
+PAIR_W_UM      = 80.0
 PAIR_L_UM      = 1.0
-PAIR_NG        = 8
+PAIR_NG        = 16
+SENSE_W_UM     = 40.0     # diode on the pair's OUTP/OUTN side
+SENSE_L_UM     = 1.0
+PMOS_FINGER_UM  = 10.0
+SENSE_FINGER_UM = 2.5
+
+# share of the sense current steered into the gate line
+STEER = {"node_load1": 0.0, "node_load2": 0.4}
 
 
 def _sizes(design, node):
@@ -46,10 +67,13 @@ def load_sizes(design, name):
 
 def cmfb_tail(design):
     """One common-mode feedback tail, shared by every node load through VBC."""
-    largest = max(_sizes(design, node)["current_ua"] for node in design.filter.get("node_loads", {}))
+    loads = design.filter.get("node_loads")
+    if not isinstance(loads, dict) or not loads:
+        raise DesignError(f"{design.path}: filter.node_loads is missing")
+    largest = max(_sizes(design, node)["current_ua"] for node in loads)
     current = TAIL_SHARE * largest
     width = round(TAIL_W_PER_UA * current / TAIL_FINGER_UM) * TAIL_FINGER_UM
-    length = float(cell.rppd_length(TAIL_DROP_V / (current * 1e-6), TAIL_RS_W_UM))
+    length = TAIL_DROP_V / (current * 1e-6) * (TAIL_RS_W_UM + kitlib.rppd_mismatch().xw_um) / kitlib.rppd_sheet("typ")
     return {
         "w_um":       width,
         "l_um":       TAIL_L_UM,
@@ -60,17 +84,36 @@ def cmfb_tail(design):
     }
 
 
+def _fingers(width, finger=PMOS_FINGER_UM):
+    count = max(1, int(round(width / finger)))
+    return round(width / count, 2) * count, count
+
+
 def replica(design, name):
-    """Diode replica of the load: same L, W and degeneration scaled to the tail current."""
+    """Diode replica of the load: same L, W and degeneration scaled to its current."""
     load = load_sizes(design, name)
-    ratio = cmfb_tail(design)["current_ua"] / load["current_ua"]
+    steer = STEER[name]
+    current = cmfb_tail(design)["current_ua"] * (1 - steer)
+    ratio = current / load["current_ua"]
+    width, count = _fingers(load["w_um"] * ratio)
     return {
-        "ratio":   ratio,
-        "w_um":    round(load["w_um"] * ratio, 2),
-        "l_um":    load["l_um"],
-        "rs_w_um": load["rs_w_um"],
-        "rs_l_um": round(load["rs_l_um"] / ratio, 2),
+        "ratio":      ratio,
+        "current_ua": current,
+        "w_um":       round(width, 2),
+        "l_um":       load["l_um"],
+        "ng":         count,
+        "rs_w_um":    load["rs_w_um"],
+        "rs_l_um":    round(load["rs_l_um"] / ratio, 2),
     }
+
+
+def sense(design, name):
+    """Diode on the pair's output side and the share of it steered into the gate line."""
+    steer = STEER[name]
+    width, count = _fingers(SENSE_W_UM, SENSE_FINGER_UM)
+    steered, steered_count = _fingers(SENSE_W_UM * steer, SENSE_FINGER_UM) if steer else (0.0, 0)
+    return {"w_um": width, "l_um": SENSE_L_UM, "ng": count,
+            "steer": steer, "steer_w_um": round(steered, 2), "steer_ng": steered_count}
 
 
 # ------------------------------------------------------------------------------
@@ -80,18 +123,15 @@ def _um(value):
     return f"{value:g}u"
 
 
-def _pmos_fingers(width):
-    return max(1, int(round(width / 10.0)))
-
-
 def lines(design, name):
     load = load_sizes(design, name)
     copy = replica(design, name)
+    diode = sense(design, name)
     tail = cmfb_tail(design)
+    _, load_ng = _fingers(load["w_um"])
 
-    def pmos(instance, drain, gate, source, sizes):
-        return (f"{instance} {drain} {gate} {source} VDD sg13_hv_pmos w={_um(sizes['w_um'])} "
-                f"l={_um(sizes['l_um'])} ng={_pmos_fingers(sizes['w_um'])}")
+    def pmos(instance, drain, gate, source, width, length, count):
+        return f"{instance} {drain} {gate} {source} VDD sg13_hv_pmos w={_um(width)} l={_um(length)} ng={count}"
 
     def rppd(instance, top, bottom, width, length):
         return f"{instance} {top} {bottom} VSS rppd w={_um(width)} l={_um(length)}"
@@ -103,30 +143,32 @@ def lines(design, name):
         f".subckt {name} {PORTS}",
         "",
         "* load sources",
-        pmos("XMLP", "OUTP", "G", "SP", load),
-        pmos("XMLN", "OUTN", "G", "SN", load),
+        pmos("XMLP", "OUTP", "G", "SP", load["w_um"], load["l_um"], load_ng),
+        pmos("XMLN", "OUTN", "G", "SN", load["w_um"], load["l_um"], load_ng),
         rppd("XRLP", "SP", "VDD", load["rs_w_um"], load["rs_l_um"]),
         rppd("XRLN", "SN", "VDD", load["rs_w_um"], load["rs_l_um"]),
         "",
-        "* gate replica and its twin",
-        pmos("XMRG", "G", "G", "RG", copy),
-        pmos("XMRX", "X", "X", "RX", copy),
-        rppd("XRRG", "RG", "VDD", copy["rs_w_um"], copy["rs_l_um"]),
-        rppd("XRRX", "RX", "VDD", copy["rs_w_um"], copy["rs_l_um"]),
+        "* gate replica",
+        pmos("XMR", "G", "G", "SR", copy["w_um"], copy["l_um"], copy["ng"]),
+        rppd("XRR", "SR", "VDD", copy["rs_w_um"], copy["rs_l_um"]),
+        "",
+        "* sense diode",
+        pmos("XMS", "X", "X", "VDD", diode["w_um"], diode["l_um"], diode["ng"]),
+    ]
+    if diode["steer"]:
+        text += ["", "* steered share of the sense current",
+                 pmos("XMK", "G", "X", "VDD", diode["steer_w_um"], diode["l_um"], diode["steer_ng"])]
+    pair = f"sg13_hv_nmos w={_um(PAIR_W_UM)} l={_um(PAIR_L_UM)} ng={PAIR_NG}"
+    device = f"sg13_hv_nmos w={_um(tail['w_um'])} l={_um(tail['l_um'])} ng={tail['ng']}"
+    text += [
         "",
         "* differential-difference pair",
-    ]
-    pair = f"sg13_hv_nmos w={_um(PAIR_W_UM)} l={_um(PAIR_L_UM)} ng={PAIR_NG}"
-    text += [
         f"XM1 X OUTP S1 VSS {pair}",
         f"XM2 G VCM S1 VSS {pair}",
         f"XM3 X OUTN S2 VSS {pair}",
         f"XM4 G VCM S2 VSS {pair}",
         "",
         "* tails on VBC",
-    ]
-    device = f"sg13_hv_nmos w={_um(tail['w_um'])} l={_um(tail['l_um'])} ng={tail['ng']}"
-    text += [
         f"XMT1 S1 VBC T1 VSS {device}",
         f"XMT2 S2 VBC T2 VSS {device}",
         rppd("XRT1", "T1", "VSS", tail["rs_w_um"], tail["rs_l_um"]),
@@ -135,3 +177,401 @@ def lines(design, name):
         f".ends {name}",
     ]
     return text
+
+
+# ------------------------------------------------------------------------------
+# Bench limits
+# ------------------------------------------------------------------------------
+PHASE_MARGIN_DEG = 45.0
+UGF_MIN_HZ       = 5e6
+VCM_LOW_V        = 1.40
+VCM_HIGH_V       = 1.50
+ROUT_PERCENT     = 20.0
+SIGMA_PERCENT    = 25.0
+HAND_PERCENT     = 15.0
+SETTLE_MAX_S     = 1e-6
+SETTLE_BAND      = 0.02
+RINGING_MAX      = 0.3
+
+CODES        = (0, 16, 31)
+SEEDS        = range(1, 51)
+STEP_A       = 1e-6
+STEP_AT_S    = 0.2e-6
+GBW_AT_HZ    = 1e6
+GROUND_SHARE = 0.5       # bench-only array: grounded share of the fixed part
+OFF_SHARE    = 0.02      # bench-only array: switch junction over a half
+
+LOOP_FIGURES = ("vout_cm", "vsd_p", "vsd_n", "vdsat_p", "vdsat_n", "gm_pair", "i_load", "i_rep",
+                "gm_rep", "cg_load", "cg_rep", "c_node", "rout_diff")
+MC_FIGURES   = ("i_p", "i_n")
+
+# arrays of each load: array, biquad, the sizer's node index
+BENCH_NODES = {
+    "node_load1": (("a1", "A", 0), ("b1", "B", 2)),
+    "node_load2": (("a2", "A", 1), ("b2", "B", 3)),
+}
+DRIVERS = {"node_load1": ("gm_cell", 2), "node_load2": ("gm_int", 1)}
+
+
+def above(name, measured, limit):
+    measured = cellbench._finite(name, measured)
+    return cellbench.Check(name, measured, limit, f"above {limit:g}", measured > limit)
+
+
+def between(name, measured, low, high):
+    measured = cellbench._finite(name, measured)
+    return cellbench.Check(name, measured, (low + high) / 2, f"{low:g} to {high:g}", low <= measured <= high)
+
+
+def lowest(values):
+    """The key and value of the least entry."""
+    if not values:
+        raise cellbench.BenchError("no values to pick the lowest from")
+    key = min(values, key=lambda name: cellbench._finite(name, values[name]))
+    return key, values[key]
+
+
+# ------------------------------------------------------------------------------
+# Probed devices
+# ------------------------------------------------------------------------------
+def _base(net):
+    return net.lower().split("__")[0]
+
+
+def _instances(netlist, name):
+    found = []
+    for line in cellbench._cell_lines(netlist, name.lower()):
+        words = [word for word in line.split() if "=" not in word]
+        if words[0].lower().startswith("x") and len(words) == 6:
+            found.append((words[0].lower(), words[-1].lower(), words[1:5]))
+    return found
+
+
+def probes(netlist, name):
+    """Tokens of the loop bench: the cell's name and one device of each kind.
+
+    An extracted netlist holds every finger as a device, with drain and
+    source in either order, so a kind is found on both and counted.
+    """
+    instances = _instances(netlist, name)
+
+    def pick(model, gate, channel, what):
+        chosen = []
+        for instance, kind, nodes in instances:
+            drain, source = _base(nodes[0]), _base(nodes[2])
+            if kind == model and _base(nodes[1]) == gate and channel in (drain, source):
+                flipped = drain != channel
+                chosen.append((flipped, instance, nodes[2] if not flipped else nodes[0],
+                               nodes[1]))
+        if not chosen:
+            raise cellbench.BenchError(f"{netlist}: no {what} in {name}")
+        return sorted(chosen)
+
+    load_p = pick("sg13_hv_pmos", "g", "outp", "load source on OUTP")
+    load_n = pick("sg13_hv_pmos", "g", "outn", "load source on OUTN")
+    pair = pick("sg13_hv_nmos", "outp", "x", "pair device on OUTP")
+    copy = pick("sg13_hv_pmos", "g", "g", "diode replica on G")
+    return {
+        "%DUT%":           name,
+        "%GATE%":          copy[0][3].lower(),
+        "%SRC_P%":         load_p[0][2].lower(),
+        "%SRC_N%":         load_n[0][2].lower(),
+        "%LOAD_P%":        f"@n.xdut.{load_p[0][1]}.nsg13_hv_pmos",
+        "%LOAD_N%":        f"@n.xdut.{load_n[0][1]}.nsg13_hv_pmos",
+        "%LOAD_COUNT%":    str(len(load_p)),
+        "%PAIR%":          f"@n.xdut.{pair[0][1]}.nsg13_hv_nmos",
+        "%PAIR_COUNT%":    str(len(pair)),
+        "%REPLICA%":       f"@n.xdut.{copy[0][1]}.nsg13_hv_pmos",
+        "%REPLICA_COUNT%": str(len(copy)),
+    }
+
+
+def _deck(name, tokens=None):
+    path = cellbench.BENCHES / name
+    if not path.is_file():
+        raise cellbench.BenchError(f"bench {path} does not exist")
+    text = path.read_text()
+    for token, value in (tokens or {}).items():
+        text = text.replace(token, value)
+    return text
+
+
+# ------------------------------------------------------------------------------
+# Node around the load
+# ------------------------------------------------------------------------------
+def bench_array(design, array, biquad, path):
+    """Capacitor array of ideal parts for runs made before the real netlists exist."""
+    trim = design.filter["trim"]
+    nominal = design.filter["biquads"][biquad][f"array{array[1]}_pf"] * 1e-12
+    lsb = trim["lsb_scale"] * nominal
+    fixed = trim["code0_scale"] * nominal
+    grounded = GROUND_SHARE * fixed
+    lines = [f"* cap_array_{array}_bench.spice  ideal array for the node_load benches",
+             f".subckt cap_array_{array} OUTP OUTN B0 B1 B2 B3 B4 VSS",
+             f"CF OUTP OUTN {fixed - grounded:.6g}",
+             f"CGP OUTP VSS {2 * grounded:.6g}",
+             f"CGN OUTN VSS {2 * grounded:.6g}"]
+    for bit in range(5):
+        half = 2 * 2**bit * lsb
+        lines += [f"CUP{bit} OUTP UP{bit} {half:.6g}", f"CUN{bit} OUTN UN{bit} {half:.6g}",
+                  f"CJP{bit} UP{bit} VSS {OFF_SHARE * half:.6g}", f"CJN{bit} UN{bit} VSS {OFF_SHARE * half:.6g}",
+                  f"SWP{bit} UP{bit} VSS B{bit} VSS bit_switch", f"SWN{bit} UN{bit} VSS B{bit} VSS bit_switch"]
+    lines += [".model bit_switch sw vt=1.25 vh=0.1 ron=200 roff=1e12", f".ends cap_array_{array}"]
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def array_netlist(design, array, biquad, view, folder):
+    """The array's netlist and its view: extracted, schematic or bench-only."""
+    name = f"cap_array_{array}"
+    extracted = Path("build/extracted") / f"{name}.spice"
+    if view == "extracted" and extracted.is_file():
+        return extracted.resolve(), "extracted"
+    schematic = Path("cells") / f"{name}.spice"
+    if schematic.is_file():
+        return schematic.resolve(), "schematic"
+    return bench_array(design, array, biquad, Path(folder) / f"{name}_bench.spice").resolve(), "bench-only"
+
+
+def node_drive(design, name, array, biquad, node, array_path):
+    """Subcircuit of the node's drivers, damping resistor and capacitor array."""
+    role, count = DRIVERS[name]
+    lines = [f".include {(Path('cells') / f'{role}.spice').resolve().as_posix()}",
+             f".include {Path(array_path).as_posix()}",
+             ".subckt node_drive OUTP OUTN CMI VBN B0 B1 B2 B3 B4 VSS"]
+    lines += [f"XG{index} CMI CMI OUTP OUTN VBN VSS {role}" for index in range(1, count + 1)]
+    if node % 2 == 0:
+        damping = design.filter["biquads"][biquad]["damping_resistor"]
+        lines.append(f"XRQ OUTP OUTN VSS rppd w={_um(damping['w_um'])} l={_um(damping['l_um'])}")
+    lines += [f"XCA OUTP OUTN B0 B1 B2 B3 B4 VSS cap_array_{array}", ".ends node_drive"]
+    return lines
+
+
+def bench_params(design, name, process, code=0):
+    tail = cmfb_tail(design)
+    driver = design.cell(DRIVERS[name][0])
+    scale = float(cell.tail_current(process, 1.0))
+    params = {
+        "itail":     f"{tail['current_ua'] * scale:.6g}u",
+        "tail_w":    _um(tail["w_um"]),
+        "tail_l":    _um(tail["l_um"]),
+        "tail_ng":   f"{tail['ng']}",
+        "tail_rs_w": _um(tail["rs_w_um"]),
+        "tail_rs_l": _um(tail["rs_l_um"]),
+        "it":        f"{driver.it_ua * scale:.6g}u",
+        "drv_w":     _um(driver.tail_w_um),
+        "drv_l":     _um(driver.tail_l_um),
+        "drv_ng":    f"{driver.tail_ng}",
+        "drv_rs_w":  _um(driver.tail_rs_w_um),
+        "drv_rs_l":  _um(driver.tail_rs_l_um),
+        "vcm":       f"{design.vcm_out_v:g}",
+        "vcmi":      f"{design.vcm_in_v:g}",
+        "istep":     f"{STEP_A:g}",
+        "tstep":     f"{STEP_AT_S:g}",
+    }
+    params.update({f"b{bit}": f"{(code >> bit) & 1}" for bit in range(5)})
+    return params
+
+
+# ------------------------------------------------------------------------------
+# Figures from the tables
+# ------------------------------------------------------------------------------
+def crossing(table):
+    """Unity-gain frequency and phase margin of a loop-gain table (f, |T|, phase)."""
+    freq, magnitude, phase = table[:, 0], table[:, 1], table[:, 2]
+    if magnitude[0] <= 1:
+        return 0.0, 0.0
+    below_one = np.nonzero(magnitude <= 1)[0]
+    if len(below_one) == 0:
+        raise cellbench.BenchError(f"the loop gain stays above 1 up to {freq[-1]:.3g} Hz")
+    index = below_one[0]
+    span = math.log(magnitude[index - 1]) - math.log(magnitude[index])
+    share = math.log(magnitude[index - 1]) / span
+    ugf = math.exp(math.log(freq[index - 1]) + share * (math.log(freq[index]) - math.log(freq[index - 1])))
+    angle = phase[index - 1] + share * (phase[index] - phase[index - 1])
+    return ugf, 180.0 + angle
+
+
+def settling(table, start, band=SETTLE_BAND):
+    """Settling time and ringing of a step: (time to stay in band, second over first excursion)."""
+    time, value = table[:, 0], table[:, 1]
+    before = value[time < start]
+    if len(before) == 0:
+        raise cellbench.BenchError("the step table holds no point before the step")
+    initial, final = before[-1], value[-1]
+    change = final - initial
+    if change == 0:
+        raise cellbench.BenchError("the step moves the common mode by nothing")
+    error = (value - final) / change
+    outside = np.nonzero((np.abs(error) > band) & (time >= start))[0]
+    if len(outside) == 0:
+        settle = 0.0
+    elif outside[-1] + 1 >= len(time):
+        settle = math.inf
+    else:
+        settle = time[outside[-1] + 1] - start
+
+    after = error[time >= start]
+    extremes = [index for index in range(1, len(after) - 1)
+                if (after[index] - after[index - 1]) * (after[index + 1] - after[index]) < 0
+                and abs(after[index]) > band / 10]
+    first = abs(after[extremes[0]]) if extremes else 0.0
+    second = abs(after[extremes[1]]) if len(extremes) > 1 else 0.0
+    return settle, (second / first if first else 0.0)
+
+
+# ------------------------------------------------------------------------------
+# Predictions
+# ------------------------------------------------------------------------------
+def sizer_loads(design):
+    """The sizer's load states: {corner: {node index: {figure: value}}}."""
+    from coast_sizer.filter import problem, sizing
+
+    x, damping_cell = sizing.point(design)
+    _, _, _, states = problem.evaluate(x, cell.processes(), damping_cell)
+    return {corner: {node: {key: float(np.asarray(value).ravel()[0]) for key, value in load.items()
+                            if key in ("gds", "sigma", "gm", "current", "overdrive", "drop")}
+                     for node, load in state.loads.items()}
+            for corner, state in states.items()}
+
+
+def hand_ugf(values):
+    """k gm over 2 pi C of one side, k the load current over the replica current."""
+    return values["gm_pair"] * values["i_load"] / values["i_rep"] / (2 * math.pi * values["c_node"])
+
+
+# ------------------------------------------------------------------------------
+# Characterisation
+# ------------------------------------------------------------------------------
+def _view(netlist):
+    return "extracted" if Path(netlist).resolve().parent.name == "extracted" else "schematic"
+
+
+def loop_jobs(design, name, netlist, corner, process, folder, tokens):
+    view = _view(netlist)
+    jobs, arrays = [], {}
+    for array, biquad, node in BENCH_NODES[name]:
+        path, used = array_netlist(design, array, biquad, view, Path(folder) / corner.name)
+        arrays[array] = used
+        for code in CODES:
+            header = spice.header_lines(corner, netlist, bench_params(design, name, process, code))
+            header += node_drive(design, name, array, biquad, node, path)
+            jobs.append(spice.Run(Path(folder) / corner.name / f"{array}_code{code}",
+                                  _deck("node_load_loop.sp", tokens), header, LOOP_FIGURES))
+    return jobs, arrays
+
+
+def mismatch_jobs(design, name, netlist, corner, process, folder, seeds=SEEDS):
+    params = bench_params(design, name, process)
+    body = _deck("node_load_mc.sp", {"%DUT%": name})
+    return [spice.Run(Path(folder) / f"{corner.name}_mc" / f"seed{seed}", body,
+                      spice.header_lines(corner, netlist, params, mismatch=True, seed=seed), MC_FIGURES)
+            for seed in seeds]
+
+
+def _loop_figures(run_folder, printed, start=STEP_AT_S):
+    run_folder = Path(run_folder)
+    table = spice.read_table(run_folder / "loop.txt", ("tv_mag", "tv_ph"))
+    ugf, margin = crossing(table)
+    gbw = float(np.interp(math.log(GBW_AT_HZ), np.log(table[:, 0]), table[:, 1])) * GBW_AT_HZ
+    ugf_i, margin_i = crossing(spice.read_table(run_folder / "loop_i.txt", ("ti_mag", "ti_ph")))
+    settle, ringing = settling(spice.read_table(run_folder / "step.txt", ("vstep",)), start)
+    return {**printed, "ugf_hz": ugf, "pm_deg": margin, "ugf_i_hz": ugf_i, "pm_i_deg": margin_i,
+            "settle_s": settle, "ringing": ringing, "gbw_hz": gbw, "hand_ugf_hz": hand_ugf(printed)}
+
+
+def characterise(design, name, netlist, corners, folder, workers=2, mismatch_corners=("tt",), seeds=SEEDS):
+    netlist = Path(netlist)
+    if not netlist.is_file():
+        raise cellbench.BenchError(f"netlist {netlist} does not exist")
+    load_sizes(design, name)
+    tokens = probes(netlist, name)
+    processes = cell.processes()
+    folder = Path(folder)
+
+    jobs, arrays = [], {}
+    for corner in corners.values():
+        corner_jobs, arrays[corner.name] = loop_jobs(design, name, netlist, corner, processes[corner.name],
+                                                     folder, tokens)
+        jobs += corner_jobs
+    for corner_name in mismatch_corners:
+        if corner_name in corners:
+            jobs += mismatch_jobs(design, name, netlist, corners[corner_name], processes[corner_name], folder, seeds)
+    results = iter(spice.run_all(jobs, workers))
+
+    figures, runs = {}, {}
+    for corner in corners.values():
+        runs[corner.name] = {}
+        for array, _, _ in BENCH_NODES[name]:
+            for code in CODES:
+                run_folder = folder / corner.name / f"{array}_code{code}"
+                runs[corner.name][(array, code)] = _loop_figures(run_folder, next(results))
+        figures[corner.name] = {f"array_{array}_view": used for array, used in arrays[corner.name].items()}
+    for corner_name in mismatch_corners:
+        if corner_name in corners:
+            samples = [next(results) for _ in seeds]
+            figures[corner_name]["mismatch_samples"] = len(samples)
+            differences = [(sample["i_p"] - sample["i_n"]) / ((sample["i_p"] + sample["i_n"]) / 2)
+                           for sample in samples]
+            figures[corner_name]["mismatch_sigma"] = cellbench.sigma(differences) / math.sqrt(2)
+            figures[corner_name]["mismatch_mean"] = statistics.fmean(differences)
+    return evaluate(design, name, figures, runs, sizer_loads(design))
+
+
+def evaluate(design, name, figures, runs, sizer):
+    """Figures and checks from the runs of every corner, array and code."""
+    checks = []
+    for corner, by_run in runs.items():
+        values = figures[corner]
+        for (array, code), result in by_run.items():
+            for key in ("ugf_hz", "pm_deg", "ugf_i_hz", "settle_s", "ringing", "c_node", "gbw_hz", "hand_ugf_hz"):
+                values[f"{key}_{array}_{code}"] = result[key]
+
+        margins = {f"{array} code {code}": result["pm_deg"] for (array, code), result in by_run.items()}
+        where, margin = lowest(margins)
+        values["pm_worst_deg"], values["pm_worst_at"] = margin, where
+        checks.append(above(f"{corner} least phase margin ({where})", margin, PHASE_MARGIN_DEG))
+
+        bandwidths = {f"{array} code {code}": result["ugf_hz"] for (array, code), result in by_run.items()}
+        where, ugf = lowest(bandwidths)
+        values["ugf_worst_hz"], values["ugf_worst_at"] = ugf, where
+        checks.append(above(f"{corner} least unity-gain frequency ({where})", ugf, UGF_MIN_HZ))
+
+        settles = {f"{array} code {code}": result["settle_s"] for (array, code), result in by_run.items()}
+        where, settle = cellbench.highest(settles)
+        values["settle_worst_s"], values["settle_worst_at"] = settle, where
+        checks.append(cellbench.below(f"{corner} longest CM step settling ({where})", settle, SETTLE_MAX_S))
+
+        ringings = {f"{array} code {code}": result["ringing"] for (array, code), result in by_run.items()}
+        where, ringing = cellbench.highest(ringings)
+        values["ringing_worst"], values["ringing_worst_at"] = ringing, where
+        checks.append(cellbench.below(f"{corner} largest CM step ringing ({where})", ringing, RINGING_MAX))
+
+        first = next(iter(by_run.values()))
+        for key in ("vout_cm", "vsd_p", "vsd_n", "vdsat_p", "vdsat_n", "gm_pair", "i_load", "i_rep",
+                    "gm_rep", "cg_load", "cg_rep", "rout_diff"):
+            values[key] = first[key]
+        checks.append(between(f"{corner} output common mode", values["vout_cm"], VCM_LOW_V, VCM_HIGH_V))
+
+        sides = {"P": values["vsd_p"] - values["vdsat_p"], "N": values["vsd_n"] - values["vdsat_n"]}
+        side, room = lowest(sides)
+        values["saturation_margin_v"], values["saturation_margin_side"] = room, side
+        checks.append(above(f"{corner} load VSD over VDSsat (side {side})", room, 0.0))
+
+        node = BENCH_NODES[name][0][2]
+        predicted = sizer[corner][node]
+        values["sizer_rout_diff"] = 2 / predicted["gds"]
+        checks.append(cellbench.within(f"{corner} differential Rout against the sizer's 2/gds", values["rout_diff"],
+                             values["sizer_rout_diff"], ROUT_PERCENT))
+        if "mismatch_sigma" in values:
+            values["sizer_sigma"] = predicted["sigma"]
+            checks.append(cellbench.within(f"{corner} source current sigma against the sizer", values["mismatch_sigma"],
+                                 predicted["sigma"], SIGMA_PERCENT))
+        if corner == "tt":
+            array = BENCH_NODES[name][0][0]
+            result = by_run[(array, CODES[len(CODES) // 2])]
+            checks.append(cellbench.within(f"tt |T| f at 1 MHz ({array} code {CODES[len(CODES) // 2]}) against k gm / 2 pi C",
+                                 result["gbw_hz"], result["hand_ugf_hz"], HAND_PERCENT))
+    return figures, checks
