@@ -2,7 +2,8 @@
 * ==============================================================================
 * The runner adds the corner's models, .temp, vdd, the cell netlist, the tail
 * sizes of each role (n_*, i_*, c_*), the tail drain voltage vdrain and a
-* control block that names the single core HBT in qone.
+* control block that names the core HBTs: qone, the single one, and q1 to q8.
+* The reference current is the Rp leg, which the output mirrors copy.
 
 * ------------------------------------------------------------------------------
 * Supply and cell
@@ -25,13 +26,32 @@ VDC   dc 0 {vdrain}
 
 .control
 save all @q.{$qone}.qnpn13g2[ie]
+save @q.{$q1}.qnpn13g2[ie]
+save @q.{$q2}.qnpn13g2[ie]
+save @q.{$q3}.qnpn13g2[ie]
+save @q.{$q4}.qnpn13g2[ie]
+save @q.{$q5}.qnpn13g2[ie]
+save @q.{$q6}.qnpn13g2[ie]
+save @q.{$q7}.qnpn13g2[ie]
+save @q.{$q8}.qnpn13g2[ie]
 op
-let iref_ua = -@q.{$qone}.qnpn13g2[ie] * 1e6
+* Rp leg, the eight emitters
+let ieight = @q.{$q1}.qnpn13g2[ie]
+let ieight = ieight + @q.{$q2}.qnpn13g2[ie]
+let ieight = ieight + @q.{$q3}.qnpn13g2[ie]
+let ieight = ieight + @q.{$q4}.qnpn13g2[ie]
+let ieight = ieight + @q.{$q5}.qnpn13g2[ie]
+let ieight = ieight + @q.{$q6}.qnpn13g2[ie]
+let ieight = ieight + @q.{$q7}.qnpn13g2[ie]
+let ieight = ieight + @q.{$q8}.qnpn13g2[ie]
+let iref_ua = -ieight * 1e6
+let iref_one_ua = -@q.{$qone}.qnpn13g2[ie] * 1e6
 let tail_vbn_ua = -i(vdn) * 1e6
 let tail_vbi_ua = -i(vdi) * 1e6
 let tail_vbc_ua = -i(vdc) * 1e6
 let idd_ua = -i(vdd) * 1e6
 echo "iref_ua = $&iref_ua"
+echo "iref_one_ua = $&iref_one_ua"
 echo "tail_vbn_ua = $&tail_vbn_ua"
 echo "tail_vbi_ua = $&tail_vbi_ua"
 echo "tail_vbc_ua = $&tail_vbc_ua"
@@ -40,13 +60,41 @@ echo "vbn = $&v(vbn)"
 echo "vbi = $&v(vbi)"
 echo "vbc = $&v(vbc)"
 echo "vcm = $&v(vcm)"
+echo "vna = $&v(xdut.na)"
+echo "vbp = $&v(xdut.vbp)"
 
 * supply sweep over the operating range
 dc VDD 2.37 2.63 0.005
-let iref_sweep = -@q.{$qone}.qnpn13g2[ie] * 1e6
+* Rp leg, the eight emitters
+let ieight = @q.{$q1}.qnpn13g2[ie]
+let ieight = ieight + @q.{$q2}.qnpn13g2[ie]
+let ieight = ieight + @q.{$q3}.qnpn13g2[ie]
+let ieight = ieight + @q.{$q4}.qnpn13g2[ie]
+let ieight = ieight + @q.{$q5}.qnpn13g2[ie]
+let ieight = ieight + @q.{$q6}.qnpn13g2[ie]
+let ieight = ieight + @q.{$q7}.qnpn13g2[ie]
+let ieight = ieight + @q.{$q8}.qnpn13g2[ie]
+let iref_sweep = -ieight * 1e6
 meas dc vcm_vdd_low find v(vcm) at=2.375
 meas dc vcm_vdd_high find v(vcm) at=2.625
 meas dc iref_vdd_low find iref_sweep at=2.375
 meas dc iref_vdd_high find iref_sweep at=2.625
+
+* temperature sweep over the operating range at the corner's models and supply
+dc temp -40 85 5
+* Rp leg, the eight emitters
+let ieight = @q.{$q1}.qnpn13g2[ie]
+let ieight = ieight + @q.{$q2}.qnpn13g2[ie]
+let ieight = ieight + @q.{$q3}.qnpn13g2[ie]
+let ieight = ieight + @q.{$q4}.qnpn13g2[ie]
+let ieight = ieight + @q.{$q5}.qnpn13g2[ie]
+let ieight = ieight + @q.{$q6}.qnpn13g2[ie]
+let ieight = ieight + @q.{$q7}.qnpn13g2[ie]
+let ieight = ieight + @q.{$q8}.qnpn13g2[ie]
+let iref_sweep = -ieight * 1e6
+meas dc vcm_cold find v(vcm) at=-40
+meas dc vcm_hot find v(vcm) at=85
+meas dc iref_cold find iref_sweep at=-40
+meas dc iref_hot find iref_sweep at=85
 .endc
 .end

@@ -2,7 +2,7 @@
 * ==============================================================================
 * The runner adds the corner's models, .temp, the cell netlist, the ramp time
 * tramp, the supply's final value vsupply, the settling time tsettle and a
-* control block that names the single core HBT in qone.
+* control block that names the core HBTs: qone, the single one, and q1 to q8.
 
 .csparam tstop={tramp + tsettle}
 .csparam tstep={(tramp + tsettle) / 2000}
@@ -17,9 +17,29 @@ XDUT  vbn vbi vbc vcm vdd 0 bias
 set wr_singlescale
 set wr_vecnames
 option numdgt=8
-save v(vdd) v(vbn) v(vbi) v(vbc) v(vcm) @q.{$qone}.qnpn13g2[ie]
+save v(vdd) v(vbn) v(vbi) v(vbc) v(vcm)
+save @q.{$q1}.qnpn13g2[ie]
+save @q.{$q2}.qnpn13g2[ie]
+save @q.{$q3}.qnpn13g2[ie]
+save @q.{$q4}.qnpn13g2[ie]
+save @q.{$q5}.qnpn13g2[ie]
+save @q.{$q6}.qnpn13g2[ie]
+save @q.{$q7}.qnpn13g2[ie]
+save @q.{$q8}.qnpn13g2[ie]
+* Gear integration, because with the trapezoidal rule the extracted netlist
+* stopped on 'timestep too small' at the VCM device near 0.7 V of supply.
+option method=gear
 tran $&tstep $&tstop uic
-let iref = -@q.{$qone}.qnpn13g2[ie] * 1e6
+* Rp leg, the eight emitters
+let ieight = @q.{$q1}.qnpn13g2[ie]
+let ieight = ieight + @q.{$q2}.qnpn13g2[ie]
+let ieight = ieight + @q.{$q3}.qnpn13g2[ie]
+let ieight = ieight + @q.{$q4}.qnpn13g2[ie]
+let ieight = ieight + @q.{$q5}.qnpn13g2[ie]
+let ieight = ieight + @q.{$q6}.qnpn13g2[ie]
+let ieight = ieight + @q.{$q7}.qnpn13g2[ie]
+let ieight = ieight + @q.{$q8}.qnpn13g2[ie]
+let iref = -ieight * 1e6
 let last = length(iref) - 1
 let target = 0.9 * iref[last]
 meas tran start_s when iref=$&target rise=1

@@ -161,3 +161,27 @@ class Canvas:
     def write(self, path):
         self.layout.write(path)
         return self.top.dbbox()
+
+
+# ------------------------------------------------------------------------------
+# npn13G2 arrays
+# ------------------------------------------------------------------------------
+# SG13_dev npn13G2 at Nx = 1 in its own frame, collector up
+HBT_C     = (-0.925,  1.01,  0.925,  1.25)
+HBT_B     = (-0.975, -1.26,  0.975, -1.02)
+HBT_PSD   = (-3.35,  -3.33,  3.35,   3.78)
+HBT_TRANS = (-2.45,  -2.43,  2.45,   2.88)
+
+
+def hbt_psd_sheet(canvas, ring_outer, windows):
+    """One pSD sheet over a guard ring and its HBT array, open at every TRANS window.
+
+    The sheet closes the gaps between the HBT footprints (pSD.b). The PCell
+    leaves pSD out of its TRANS window, where the collector contact must stay
+    N+, so every window is cut back out.
+    """
+    sheet = db.Region(ring_outer.enlarged(RING_PSD, RING_PSD).to_itype(canvas.layout.dbu))
+    for window in windows:
+        sheet -= db.Region(window.to_itype(canvas.layout.dbu))
+    canvas.region(PSD, sheet)
+    return sheet

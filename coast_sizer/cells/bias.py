@@ -9,20 +9,20 @@ from coast_sizer import spice
 from coast_sizer.cellbench import BenchError, Check, _cell_lines, _finite, below, highest, within
 from coast_sizer.design import DesignError
 from coast_sizer.filter import cell
-from coast_sizer.models import kitlib
+from coast_sizer.models import gummel, kitlib
 
 PORTS = "VBN VBI VBC VCM VDD VSS"
-HBT   = "npn13G2 Nx=1 le=0.9u we=0.07u"
 
 # ------------------------------------------------------------------------------
 # Reference core
 # ------------------------------------------------------------------------------
 IREF_UA        = 5.0      # per core leg at tt
 AREA_RATIO     = 8
+ARRAY_SIDE     = 5        # HBT array with its dummy ring
 UNIT_W_UM      = 1.0      # rppd width of Rp and the VCM units
-CORE_PMOS      = {"w_um": 40.0, "l_um": 4.0, "ng": 4}
+CORE_PMOS      = {"w_um": 30.0, "l_um": 4.0, "ng": 2}
 CORE_NMOS      = {"w_um": 25.0, "l_um": 5.0, "ng": 5}
-PMOS_FINGER_UM = 10.0
+PMOS_FINGER_UM = 15.0
 
 # ------------------------------------------------------------------------------
 # VCM generator
@@ -58,11 +58,10 @@ def unit_length(nf):
 
 def vcm_top(design, hbt=None):
     """R4 over R5 that puts the hand VCM at the design's output common mode."""
-    from coast_sizer.models import gummel
-
     hbt = hbt or _hbt_tt()
     ptat = VCM_MIRROR * VCM_PTAT_UNITS * hbt.nf * cell.thermal_voltage(27.0) * LN_RATIO
     base_ohm = VCM_BASE_UNITS * hbt.nf * cell.thermal_voltage(27.0) * LN_RATIO / (IREF_UA * 1e-6)
+    # VBE of the VCM device at its own current, by fixed point
     vbe = 0.7
     for _ in range(20):
         collector = VCM_MIRROR * IREF_UA * 1e-6 - vbe / base_ohm
@@ -153,6 +152,9 @@ def lines(design, name="bias"):
     unit = chosen["unit_l_um"]
     copies = chosen["replicas"]
     top_count, top_length = chosen["top_chain"]
+    device = design.gm_cell
+    hbt = f"npn13G2 Nx={device.nx} le={_um(device.le_um)} we={_um(device.we_um)}"
+    dummies = ARRAY_SIDE**2 - (AREA_RATIO + 1) - 1
 
     text = [
         f"* {name}.spice  delta-VBE/R reference, tail references and VCM",
@@ -167,11 +169,11 @@ def lines(design, name="bias"):
         _nmos("XMN2", "VBP", "NA", "S8", CORE_NMOS),
         "",
         "* HBT core, 1 to 8",
-        f"XQ1 S1 S1 VSS VSS {HBT}",
+        f"XQ1 S1 S1 VSS VSS {hbt}",
     ]
-    text += [f"XQ8{k} C8 C8 VSS VSS {HBT}" for k in range(1, AREA_RATIO + 1)]
+    text += [f"XQ8{k} C8 C8 VSS VSS {hbt}" for k in range(1, AREA_RATIO + 1)]
     text += [f"XRP S8 C8 VSS rppd w={_um(UNIT_W_UM)} l={_um(unit)}", "", "* dummy ring"]
-    text += [f"XQD{k} VSS VSS VSS VSS {HBT}" for k in range(1, 16)]
+    text += [f"XQD{k} VSS VSS VSS VSS {hbt}" for k in range(1, dummies + 1)]
 
     text += ["", "* tail references"]
     for port, copy in copies.items():
@@ -186,7 +188,7 @@ def lines(design, name="bias"):
     text += _chain("XRV", "VCM", "VX", VCM_PTAT_UNITS, unit, "VP")
     text += _chain("XRT", "VX", "VY", top_count, top_length, "VT")
     text += _chain("XRB", "VY", "VSS", VCM_BASE_UNITS, unit, "VB")
-    text += [f"XQV VX VY VSS VSS {HBT}"]
+    text += [f"XQV VX VY VSS VSS {hbt}"]
 
     text += [
         "",
@@ -208,19 +210,21 @@ BENCHES = Path("benches")
 # ------------------------------------------------------------------------------
 # Limits and bench conditions
 # ------------------------------------------------------------------------------
-IREF_PERCENT  = 5.0
-TAIL_PERCENT  = 5.0
+IREF_PERCENT   = 5.0
+TAIL_PERCENT   = 5.0
 SUPPLY_PERCENT = 1.0
-VCM_LOW_V     = 1.40
-VCM_HIGH_V    = 1.50
-IDD_MAX_UA    = 150.0
-TAIL_DRAIN_V  = 0.6
-RAMPS         = {"1us": 1e-6, "1ms": 1e-3}
-SETTLE_S      = {"1us": 20e-6, "1ms": 100e-6}
-START_LATE_S  = 50e-6     # after the ramp's end
+START_PERCENT  = 1.0
+VCM_LOW_V      = 1.40
+VCM_HIGH_V     = 1.50
+IDD_MAX_UA     = 150.0
+TAIL_DRAIN_V   = 0.6
+RAMPS          = {"1us": 1e-6, "1ms": 1e-3}
+SETTLE_S       = {"1us": 20e-6, "1ms": 100e-6}
+START_LATE_S   = 50e-6    # after the ramp's end
 
-DC_FIGURES = ("iref_ua", "tail_vbn_ua", "tail_vbi_ua", "tail_vbc_ua", "idd_ua",
-              "vbn", "vbi", "vbc", "vcm", "vcm_vdd_low", "vcm_vdd_high", "iref_vdd_low", "iref_vdd_high")
+DC_FIGURES = ("iref_ua", "iref_one_ua", "tail_vbn_ua", "tail_vbi_ua", "tail_vbc_ua", "idd_ua",
+              "vbn", "vbi", "vbc", "vcm", "vna", "vbp", "vcm_vdd_low", "vcm_vdd_high", "iref_vdd_low", "iref_vdd_high",
+              "vcm_cold", "vcm_hot", "iref_cold", "iref_hot")
 START_FIGURES = ("start_s", "iref_final_ua", "vdd_final", "vbn_final", "vbi_final", "vbc_final", "vcm_final")
 
 
@@ -236,8 +240,8 @@ def _base_net(net):
     return net.lower().split("__")[0]
 
 
-def core_hbt(netlist, name="bias"):
-    """Instance of the single diode-connected HBT of the 1:8 core."""
+def core_hbts(netlist, name="bias"):
+    """Instances of the 1:8 core: the single diode-connected HBT and the eight."""
     diodes = {}
     for line in _cell_lines(netlist, name):
         words = [word for word in line.split() if "=" not in word]
@@ -245,12 +249,11 @@ def core_hbt(netlist, name="bias"):
             collector, base = _base_net(words[1]), _base_net(words[2])
             if collector == base and collector != "vss":
                 diodes.setdefault(collector, []).append(words[0].lower())
-    single = [instances[0] for instances in diodes.values() if len(instances) == 1]
-    others = sorted(len(instances) for instances in diodes.values() if len(instances) != 1)
-    if len(single) != 1 or others != [AREA_RATIO]:
+    groups = sorted(diodes.values(), key=len)
+    if [len(group) for group in groups] != [1, AREA_RATIO]:
         raise BenchError(f"{netlist}: no 1 to {AREA_RATIO} core of diode-connected npn13G2 "
-                         f"(single {single}, groups {others})")
-    return single[0]
+                         f"(groups of {[len(group) for group in groups]})")
+    return groups[0][0], sorted(groups[1])
 
 
 # ------------------------------------------------------------------------------
@@ -296,8 +299,10 @@ def _deck(name):
     return path.read_text()
 
 
-def _named(hbt):
-    return [".control", f"set qone = xdut.{hbt}", ".endc"]
+def _named(core):
+    single, eight = core
+    names = [f"set qone = xdut.{single}"] + [f"set q{k} = xdut.{hbt}" for k, hbt in enumerate(eight, 1)]
+    return [".control", *names, ".endc"]
 
 
 def dc_params(copies):
@@ -343,14 +348,15 @@ def corner_checks(corner, values, hand_ua, tails_ua):
     checks.append(inside(f"{name} VCM", values["vcm"], VCM_LOW_V, VCM_HIGH_V))
     checks.append(below(f"{name} bias supply current (uA)", values["idd_ua"], IDD_MAX_UA))
     for ramp, seconds in RAMPS.items():
-        checks += start_checks(f"{name} {ramp} ramp", values, ramp, seconds, hand_ua, corner.vdd)
+        checks += start_checks(f"{name} {ramp} ramp", values, ramp, seconds, corner.vdd)
     return checks
 
 
-def start_checks(label, values, ramp, seconds, hand_ua, vdd):
+def start_checks(label, values, ramp, seconds, vdd):
+    """The ramp's end state against the operating point of the DC bench."""
     return [
         within(f"{label}: supply reached", values[f"{ramp}_vdd_final"], vdd, SUPPLY_PERCENT),
-        within(f"{label}: reference started", values[f"{ramp}_iref_final_ua"], hand_ua, IREF_PERCENT),
+        within(f"{label}: reference started", values[f"{ramp}_iref_final_ua"], values["iref_ua"], START_PERCENT),
         below(f"{label}: start time after the ramp (s)", values[f"{ramp}_start_s"] - seconds, START_LATE_S),
     ]
 
@@ -362,7 +368,7 @@ def characterise(design, name, netlist, corners, folder, workers=2):
     netlist = Path(netlist)
     if not netlist.is_file():
         raise BenchError(f"netlist {netlist} does not exist")
-    hbt = core_hbt(netlist, name)
+    hbt = core_hbts(netlist, name)
     chosen = sizes(design)
     copies = chosen["replicas"]
 
@@ -403,6 +409,8 @@ def plot(design, name, folder, out_dir):
     import matplotlib.pyplot as pyplot
 
     folder, out_dir = Path(folder), Path(out_dir)
+    if not folder.is_dir():
+        raise BenchError(f"{folder} does not exist; run the benches first")
     corners = sorted(path.name for path in folder.iterdir() if (path / "start_1us" / "startup.txt").is_file())
     if not corners:
         raise BenchError(f"{folder} holds no start-up waveforms; run the benches first")
