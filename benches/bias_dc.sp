@@ -20,9 +20,9 @@ VDN   dn 0 {vdrain}
 XTI   di vbi si 0 sg13_hv_nmos w={i_w} l={i_l} ng={i_ng}
 XTIR  si 0 0 rppd w={i_rs_w} l={i_rs_l}
 VDI   di 0 {vdrain}
-XTC   dc vbc sc 0 sg13_hv_nmos w={c_w} l={c_l} ng={c_ng}
-XTCR  sc 0 0 rppd w={c_rs_w} l={c_rs_l}
-VDC   dc 0 {vdrain}
+XTC   dcf vbc scf 0 sg13_hv_nmos w={c_w} l={c_l} ng={c_ng}
+XTCR  scf 0 0 rppd w={c_rs_w} l={c_rs_l}
+VDC   dcf 0 {vdrain}
 
 .control
 save all @q.{$qone}.qnpn13g2[ie]

@@ -270,6 +270,16 @@ def test_start_time_against_the_headroom(schematic):
         assert values["1ms_start_s"] == pytest.approx(expected, rel=0.1), corner
 
 
+def test_supply_current_against_the_mirror_ratios(schematic):
+    # two core legs, every output source at its ratio and the start-up pull-up
+    copies = bias.replicas(design.load())
+    ratios = [bias.mirror(copy["current_ua"])["ratio"] for copy in copies.values()]
+    ratios.append(bias.mirror(bias.VCM_MIRROR * bias.IREF_UA)["ratio"])
+    for corner, values in schematic[0].items():
+        expected = (2 + sum(ratios)) * values["iref_ua"]
+        assert values["idd_ua"] == pytest.approx(expected, rel=0.02), corner
+
+
 def test_reference_leg_balance(schematic):
     # both core legs carry the same current, so a swapped leg or a 2:1 mirror shows
     for corner, values in schematic[0].items():
@@ -284,11 +294,11 @@ def test_crossings_start_every_time(crossings):
     assert [check.name for check in starts if not check.passed] == []
 
 
-@pytest.mark.xfail(reason="miss: at the crossings the bias draws 175.8 uA (schematic) and 173.8 uA (extracted) "
-                          "at fast_hot_low against 150; the tails run 5.0 to 6.3 % under the sizer at slow_cold "
-                          "and slow_mos_fast_passives (VBI 19.37 against 20.48 uA on the schematic, 19.20 on the "
-                          "extracted netlist); the schematic reference is 5.504 against 5.240 uA (5.04 %) at "
-                          "fast_mos_slow_passives", strict=True)
+@pytest.mark.xfail(reason="miss: at the crossings the bias draws 175.8 uA (schematic) and 173.9 uA (extracted) "
+                          "at fast_hot_low against 150; the tails run 5.4 % (schematic, VBI) and 5.2 to 6.3 % "
+                          "(extracted, every role) under the sizer at slow_cold and slow_mos_fast_passives; the "
+                          "schematic reference is 5.504 against 5.240 uA (5.04 %) at fast_mos_slow_passives",
+                   strict=True)
 def test_crossings_meet_every_limit(crossings):
     _, checks = crossings
     assert [check.name for check in checks if not check.passed] == []
