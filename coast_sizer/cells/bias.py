@@ -112,10 +112,8 @@ def sizes(design):
     ratio = vcm_top(design, hbt)
     return {
         "unit_l_um": unit,
-        "top_ratio": ratio,
         "top_chain": top_chain(ratio, unit),
         "replicas":  replicas(design),
-        "nf":        hbt.nf,
     }
 
 
