@@ -122,11 +122,17 @@ k = (1.45 − 0.4403)/0.7404 = 1.3636, which R4 gives as 8 segments of
 40.66 µm. The hand value is 1.450 V against 1.4538 V in the schematic bench
 at tt.
 
-The PTAT part rises by 1.467 mV/K. With the fitted XTI and EG, and XQV's
-current rising from 12.2 to 20.7 µA over −40 to 85 °C, k·VBE falls by about
-as much, and the hand model gives 1.4443, 1.4500 and 1.4503 V at −40, 27
-and 85 °C. The bench's temperature sweep at tt gives 1.4391, 1.4538 and
-1.4650 V, a slope of about +0.2 mV/K that the hand model does not show.
+The PTAT part rises by 1.467 mV/K at a fixed NF. With the fitted XTI and
+EG, and XQV's current rising from 12.2 to 20.7 µA over −40 to 85 °C, k·VBE
+falls by about as much, and the hand model gives 1.4443, 1.4500 and
+1.4503 V at −40, 27 and 85 °C. The bench's temperature sweep at tt gives
+1.4391, 1.4538 and 1.4650 V, a slope of about +0.2 mV/K. XQV's VBE agrees
+with the hand model within 1.3 mV at both ends, and the difference lies in
+the PTAT part. The core's drop across Rp is 42.12 and 66.83 mV at −40 and
+85 °C against 42.76 and 65.68 mV at a fixed NF, so it rises about 3 % faster
+than absolute temperature. The Gummel fits of the ff corner (−40 °C) and the
+ss corner (85 °C) show the same trend, with NF of 1.015 and 1.035.
+
 Over the supply range VCM changes by 5.4 mV at tt, because Iref rises by
 1.0 % through the finite output resistance of the core.
 
@@ -269,8 +275,9 @@ makes 3.5 %.
   52 µA, and 175.8 µA at fast_hot_low.
 - The reference current follows NF·VT·ln 8/Rp, and the hand comparison
   without NF leaves +0.6 to +3.4 % at tt, ss and ff.
-- VCM rises by about 0.2 mV/K, which the hand model with the Gummel fit's
-  temperature terms does not reproduce.
+- VCM rises by about 0.2 mV/K at tt (26 mV over −40 to 85 °C), because the
+  core's ΔVBE rises about 3 % faster than absolute temperature. R4 is set
+  from the hand VBE at 27 °C only.
 - The 1 ms start-up bench uses Gear integration, because the extracted
   netlist stopped on a time step too small near 0.7 V of supply with the
   trapezoidal rule.
