@@ -32,6 +32,15 @@ SWITCH_MARGIN = 3.0     # switch resistance at a third of its limit
 SWITCH_MIN_UM = 0.5
 SIDE_GRID_UM  = 0.01
 MIM_MAX_UM    = 28.0    # plate below the 30 um slit width
+PLATE_UM      = 0.6     # Metal5 plate beyond the MIM
+
+# The wiring that does not switch (plates to the shields, spines, floating
+# units' plates) adds a differential capacitance close to this figure times
+# the plate perimeter, from the extraction of all four arrays at tt. The
+# fixed part gives up that many LSBs to spare units, whose plates are both
+# on one output.
+WIRING_FF_UM  = 2.0
+SPARES_MAX    = 2
 
 # ------------------------------------------------------------------------------
 # Floorplan
@@ -42,22 +51,25 @@ MIM_MAX_UM    = 28.0    # plate below the 30 um slit width
 # units, and the lower half is the point image of the upper half. Digits are
 # trim bits, G a unit from the output to VSS, F a floating unit. The single
 # bit-0 unit of each side sits in the upper half, and its image below is a
-# G unit, so every bit but bit 0 has its centroid at the array centre.
+# G unit, so every bit but bit 0 has its centroid at the array centre. The
+# floating units sit next to the axis, where the output spines run, and so
+# does the G unit that a spare replaces (third row).
 QUADRANT = (
-    "G4F3G40G",
+    "F4G3G40G",
     "4G3G42GG",
     "G42G3G4G",
-    "4G3F4G1G",
+    "FG34G41G",
 )
 ROWS_HALF    = len(QUADRANT)
 COLUMNS_HALF = len(QUADRANT[0])
+SPARE_PLACE  = (2, 0)
 
 
 @dataclass(frozen=True)
 class Unit:
     row: int       # 0 at the top
     column: int    # 0 at the left
-    kind: str      # "G", "F" or the bit
+    kind: str      # "G", "F", "S" (spare) or the bit
     side: str      # "P" or "N", the output of the top plate
     bottom: str    # net of the bottom plate
 
@@ -72,6 +84,7 @@ class ArraySizes:
     fixed_lsb: int
     floating: int
     grounded: int
+    spares: int
     switch_w_um: float
     switch_l_um: float
     code0_scale: float
@@ -90,13 +103,17 @@ def _other(side):
     return "N" if side == "P" else "P"
 
 
-def inner_net(side, bit, row):
-    """Inner node of the trim units of one bit, side and row."""
-    return f"{side}{bit}_{row}"
+def inner_net(side, bit, row, column):
+    """Inner node of one trim unit half, named by side, bit, row and column."""
+    return f"{side}{bit}_{row}_{column}"
 
 
-def units():
-    """Every active unit of the array, row by row from the top left."""
+def units(spares=0):
+    """Every active unit of the array, row by row from the top left.
+
+    One spare replaces a G unit on each side in the upper half, two in
+    both halves.
+    """
     result = []
     for row in range(2 * ROWS_HALF):
         upper = row < ROWS_HALF
@@ -107,25 +124,24 @@ def units():
             kind = QUADRANT[local_row][local_column]
             if kind == "0" and not upper:
                 kind = "G"
+            if (local_row, local_column) == SPARE_PLACE and (spares == 2 or (spares == 1 and upper)):
+                kind = "S"
             side = "P" if right == upper else "N"
-            if kind == "G":
+            if kind == "S":
+                bottom = "OUT" + side
+            elif kind == "G":
                 bottom = "VSS"
             elif kind == "F":
                 bottom = "OUT" + _other(side)
             else:
-                bottom = inner_net(side, int(kind), row)
+                bottom = inner_net(side, int(kind), row, column)
             result.append(Unit(row, column, kind, side, bottom))
     return result
 
 
-def switches():
-    """Inner node, bit and unit count of every switch, in netlist order."""
-    counts = {}
-    for unit in units():
-        if unit.kind.isdigit():
-            key = (unit.bottom, int(unit.kind))
-            counts[key] = counts.get(key, 0) + 1
-    return [(net, bit, count) for (net, bit), count in counts.items()]
+def switches(spares=0):
+    """Inner node and bit of every switch, one under each trim unit half."""
+    return [(unit.bottom, int(unit.kind)) for unit in units(spares) if unit.kind.isdigit()]
 
 
 # ------------------------------------------------------------------------------
@@ -155,18 +171,6 @@ def sizes(design, name):
     code0_scale = _design_value(trim, "code0_scale", f"{where}.trim")
     lsb_scale = _design_value(trim, "lsb_scale", f"{where}.trim")
 
-    # Rounding the fixed part down lowers the code-0 capacitance, which
-    # keeps the slow corner's code-0 margin rather than spending it.
-    fixed_lsb = round(code0_scale / lsb_scale)
-    grounded = fixed_lsb - 2 * FLOATING
-    if grounded < 1 or grounded % 2 == 0:
-        raise DesignError(f"{name}: {fixed_lsb} fixed LSBs leave {grounded} grounded units a side; "
-                          f"the floorplan needs an odd count")
-    placed = sum(unit.kind == "G" and unit.side == "P" for unit in units())
-    if placed != grounded or sum(unit.kind == "F" for unit in units()) != FLOATING:
-        raise DesignError(f"{name}: the floorplan holds {placed} grounded units a side, the trim asks "
-                          f"for {grounded}")
-
     mim = kitlib.mim("typ", design.kit)
     lsb_pf = lsb_scale * array_pf
     unit_pf = 2 * lsb_pf
@@ -177,13 +181,25 @@ def sizes(design, name):
     if side > MIM_MAX_UM:
         raise DesignError(f"{name}: a unit of {side:.2f} um exceeds {MIM_MAX_UM} um")
 
+    # Rounding the fixed part down lowers the code-0 capacitance, which
+    # keeps the slow corner's code-0 margin rather than spending it.
+    wiring_ff = WIRING_FF_UM * 4 * (side + 2 * PLATE_UM)
+    spares = min(SPARES_MAX, round(wiring_ff / (lsb_pf * 1e3)))
+    fixed_lsb = round(code0_scale / lsb_scale) - spares
+    grounded = fixed_lsb - 2 * FLOATING
+    placed = units(spares)
+    if sum(unit.kind == "G" and unit.side == "P" for unit in placed) != grounded \
+            or sum(unit.kind == "F" for unit in placed) != FLOATING:
+        raise DesignError(f"{name}: the floorplan does not hold {grounded} grounded units a side "
+                          f"and {FLOATING} floating units")
+
     slow = kitlib.mim("wcs", design.kit)
     slow_ff = slow.area_ff_um2 * side ** 2 + perimeter * side
     reactance = 1 / (2 * math.pi * FREQUENCY_HZ * slow_ff * 1e-15)
     target = 0.01 * reactance / SWITCH_MARGIN
     width = math.ceil(RON_REF_OHM * RON_REF_W_UM / target / SIDE_GRID_UM) * SIDE_GRID_UM
     return ArraySizes(name=name, array_pf=array_pf, lsb_pf=lsb_pf, unit_pf=unit_pf, side_um=round(side, 2),
-                      fixed_lsb=fixed_lsb, floating=FLOATING, grounded=grounded,
+                      fixed_lsb=fixed_lsb, floating=FLOATING, grounded=grounded, spares=spares,
                       switch_w_um=round(max(width, SWITCH_MIN_UM), 2), switch_l_um=SWITCH_L_UM,
                       code0_scale=code0_scale, lsb_scale=lsb_scale)
 
@@ -198,7 +214,7 @@ def _um(value):
 def lines(design, name):
     size = sizes(design, name)
     cap = f"cap_cmim w={_um(size.side_um)} l={_um(size.side_um)}"
-    placed = units()
+    placed = units(size.spares)
     text = [
         f"* {name}.spice  capacitor array, {size.array_pf:g} pF with a 5-bit trim",
         "* Generated by coast-sizer netlist from design/lpf.json; do not edit.",
@@ -215,10 +231,10 @@ def lines(design, name):
     text += ["", "* trim units"]
     for index, unit in enumerate((u for u in placed if u.kind.isdigit()), 1):
         text.append(f"XCT{index} OUT{unit.side} {unit.bottom} {cap}")
-    text += ["", "* trim switches, one finger a unit"]
-    for net, bit, count in switches():
-        text.append(f"XM{net} {net} B{bit} VSS VSS sg13_hv_nmos w={_um(round(count * size.switch_w_um, 3))} "
-                    f"l={_um(size.switch_l_um)} ng={count}")
+    text += ["", "* trim switches, one a unit half"]
+    for net, bit in switches(size.spares):
+        text.append(f"XM{net} {net} B{bit} VSS VSS sg13_hv_nmos w={_um(size.switch_w_um)} "
+                    f"l={_um(size.switch_l_um)} ng=1")
     text += ["", f".ends {name}"]
     return text
 
@@ -417,7 +433,8 @@ def plot(design, name, folder, out_dir):
         lower.plot(codes[1:], [((cdiff[c] - cdiff[c - 1]) / lsb - 1) * 100 for c in codes[1:]],
                    marker=".", label=corner)
     upper.set_ylabel("C differential (pF)")
-    upper.set_title(f"{name}, 1 MHz")
+    view = Path(folder).name.removeprefix(f"{name}_")
+    upper.set_title(f"{name}, {view}, 1 MHz")
     upper.legend(fontsize=8)
     upper.grid(alpha=0.3)
     lower.axhline(STEP_PERCENT, color="grey", linewidth=0.8)
@@ -426,7 +443,7 @@ def plot(design, name, folder, out_dir):
     lower.set_xlabel("trim code")
     lower.grid(alpha=0.3)
     fig.tight_layout()
-    path = out_dir / f"{name}_codes.png"
+    path = out_dir / f"{Path(folder).name}_codes.png"
     fig.savefig(path)
     plt.close(fig)
     return [path]
