@@ -127,6 +127,11 @@ grounded unit. Within a quadrant the bits are interleaved row by row with
 the grounded units. The floating units and spares sit in the column next to
 the vertical axis.
 
+The unit pitch is the MIM side plus 2.8 µm. It holds the kit's rules for
+the MIM (spacing 0.6 µm, Metal5 enclosure 0.6 µm, TopMetal1 at least 0.6 µm
+from a MIM it does not cover, at most 5625 µm² per device) and the 0.6 µm
+Metal5 spacing next to a plate wider than 5 µm (M5.f).
+
 The top plates of a half row are joined on TopMetal1 and reach the two
 Metal4 output spines in the 8.8 µm gap on the vertical axis through
 TopVia1 and Metal5, both halves landing at offset heights. The spines leave
