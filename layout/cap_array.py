@@ -105,7 +105,7 @@ mim_top_edge = row_y(-1) + side / 2
 mim_bottom_edge = row_y(ROWS) - side / 2
 
 # ------------------------------------------------------------------------------
-# VSS bars, bit buses and guard ring
+# Outline of bars, buses and guard ring
 # ------------------------------------------------------------------------------
 bar_x = {1: (mim_right_edge + BAR_NEAR, mim_right_edge + BAR_FAR),
          -1: (mim_left_edge - BAR_FAR, mim_left_edge - BAR_NEAR)}
@@ -192,9 +192,9 @@ for row in range(ROWS):
 # Metal5 shields in every plate gap, tied to the VSS bars at the ends
 gap_x = [column_x(sign, outward) + sign * (side + MIM_GAP) / 2 for sign in (1, -1) for outward in range(HALF)]
 gap_x += [column_x(sign, 0) - sign * (side + MIM_GAP) / 2 for sign in (1, -1)]
-for x in gap_x if settings.get("shields", "1") == "1" else []:
+for x in gap_x:
     rect(METAL5, x - SHIELD / 2, row_y(-1), x + SHIELD / 2, row_y(ROWS))
-for row in range(-1, ROWS) if settings.get("shields", "1") == "1" else []:
+for row in range(-1, ROWS):
     y = row_y(row) - PITCH / 2
     rect(METAL5, bar_x[-1][0], y - SHIELD / 2, bar_x[1][1], y + SHIELD / 2)
     for sign in (1, -1):

@@ -181,8 +181,7 @@ def sizes(design, name):
     if side > MIM_MAX_UM:
         raise DesignError(f"{name}: a unit of {side:.2f} um exceeds {MIM_MAX_UM} um")
 
-    # Rounding the fixed part down lowers the code-0 capacitance, which
-    # keeps the slow corner's code-0 margin rather than spending it.
+    # fixed part in whole LSBs, less the spares
     wiring_ff = WIRING_FF_UM * 4 * (side + 2 * PLATE_UM)
     spares = min(SPARES_MAX, round(wiring_ff / (lsb_pf * 1e3)))
     fixed_lsb = round(code0_scale / lsb_scale) - spares

@@ -318,6 +318,10 @@ of 0.1 V, below conduction.
   tt) because of those spares, and the extracted hand-sum and R/X
   comparisons of section 6 miss for the reason given there. Each miss is
   held by a strict xfail in `tests/test_cap_array.py`.
+- The quadrant pattern holds exactly 45 fixed LSBs (29 grounded units a
+  side and 8 floating units before the spares). A sizing that moves
+  code0_scale/lsb_scale to another whole number stops the netlist writer
+  with an error until the pattern is redrawn.
 - The common-mode loop with these arrays, and a code change during
   operation, are benches of node_load and were not run here.
 - No mismatch run and no transient of a bit change were made. The MIM
