@@ -26,8 +26,11 @@ save @q.{$q5}.qnpn13g2[ie]
 save @q.{$q6}.qnpn13g2[ie]
 save @q.{$q7}.qnpn13g2[ie]
 save @q.{$q8}.qnpn13g2[ie]
-* Gear integration, because with the trapezoidal rule the extracted netlist
-* stopped on 'timestep too small' at the VCM device near 0.7 V of supply.
+* Every node gets 1 TOhm to ground and Gear integration, because near 0.7 V
+* of supply the nodes of the unstarted cell carry almost no current and the
+* extracted netlist stopped there on 'timestep too small'. The shunts carry
+* under 3 pA.
+option rshunt=1e12
 option method=gear
 tran $&tstep $&tstop uic
 * Rp leg, the eight emitters

@@ -62,6 +62,8 @@ ROW_BASE    = 4.0
 ELEMENT_GAP = 3.0
 DEVICE_GAP  = 2.5
 RES_PITCH   = 2.5
+DUMMY_TIE_GAP = 0.5          # dummy strip tie beside its body
+STUB_W      = 0.3
 CHANNEL_GAP = 1.5
 TAP_PITCH   = 6.0
 WELL_MARGIN = 0.8
@@ -396,10 +398,23 @@ heads = []
 for index, name in enumerate(bank):
     width, length = value_um(devices[name]["w"]), value_um(devices[name]["l"])
     strip = pcell("rppd", {"w": um(width), "l": um(length)})
-    trans = db.DTrans(db.DVector(snap(cursor + 0.75 + index * RES_PITCH), snap(bank_top - length)))
+    trans = db.DTrans(db.DVector(snap(cursor + 0.75 + (index + 1) * RES_PITCH), snap(bank_top - length)))
     place(strip, trans)
     low, high = sorted(boxes(strip, METAL1, trans), key=lambda box: box.bottom)
     heads.append((low, high))
+
+# A shorted dummy strip at each end of the bank, tied on its outer side and
+# to the rail; LVS drops shorted dummies.
+unit = pcell("rppd", {"w": um(value_um(devices["XRP"]["w"])), "l": um(value_um(devices["XRP"]["l"]))})
+for index, side in ((0, -1), (len(bank) + 1, 1)):
+    trans = db.DTrans(db.DVector(snap(cursor + 0.75 + index * RES_PITCH),
+                                 snap(bank_top - value_um(devices["XRP"]["l"]))))
+    place(unit, trans)
+    low, high = sorted(boxes(unit, METAL1, trans), key=lambda box: box.bottom)
+    x = low.left - DUMMY_TIE_GAP if side < 0 else low.right + DUMMY_TIE_GAP
+    rect(METAL1, min(x, low.left), low.bottom, max(x, low.right), low.top)
+    rect(METAL1, min(x, high.left), high.bottom, max(x, high.right), high.top)
+    rect(METAL1, x - side * STUB_W, RAIL - 0.5, x, high.top)
 
 # Rp: S8 on top, C8 from below round its left side
 rp_low, rp_high = heads[0]
@@ -425,7 +440,7 @@ if len(chain) % 2 == 0:
     raise RuntimeError("the VCM chain must end at the bottom, on VSS")
 end = chain[-1][0]
 rect(METAL1, end.left, RAIL - 0.5, end.right, end.top)
-cursor = heads[-1][1].right + ELEMENT_GAP
+cursor = heads[-1][1].right + RES_PITCH + ELEMENT_GAP
 lower_top = max(lower_top, bank_top + 1.0)
 
 
