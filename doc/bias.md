@@ -38,7 +38,7 @@ The ports are listed below in the order of the subcircuit.
 
 ## 3 Sizes
 
-The sizes below are those of `cells/bias.spice` at commit 3d4dcad. Every
+The sizes below are those of `cells/bias.spice` at commit 96cc7be. Every
 npn13G2 is Nx = 1, le = 0.9 µm, we = 0.07 µm, taken from the gm_cell entry
 of the design file. Every rppd unit is 1 µm wide. The tail replicas read
 their sizes from the design file and from `cmfb_tail`, so they follow any
@@ -166,7 +166,8 @@ which reads the device sizes from `cells/bias.spice`. It measures
   rail.
 - Rp and the 31 VCM units are one bank of vertical strips at 2.5 µm pitch,
   the VCM units joined as a serpentine from VCM to VSS with taps at VX and
-  VY. Each replica sits over its horizontal degeneration resistor.
+  VY. A shorted dummy strip tied to VSS closes each end of the bank, so Rp
+  does not sit at an edge. LVS drops the dummies. Each replica sits over its horizontal degeneration resistor.
 - The lower row (HBT array, resistor bank, NMOS devices) rises on Metal4
   and the PMOS row drops on Metal2 to a channel of Metal3 tracks, one per
   net. The VSS rail runs along the bottom with substrate taps every 6 µm.
@@ -176,7 +177,7 @@ which reads the device sizes from `cells/bias.spice`. It measures
 `signoff run build/try/bias.toml --only drc,lvs,pex -j 1` with the cell's
 [[cell]] entry of `signoff/lpf.toml` (parasitics = "rc") passed DRC with
 no violation, LVS with 74 devices and 6 ports matched, and RC extraction
-with 947.8 fF and 581 resistors of wiring. signoff notes that Magic
+with 966.9 fF and 598 resistors of wiring. signoff notes that Magic
 extracts no resistance in the wires to an npn13G2.
 
 ## 6 Bench Results
@@ -192,7 +193,7 @@ current first reaches 90 % of its final value. A start-up passes when the
 supply reaches VDD within 1 %, the final current equals the DC bench's
 within 1 % and the start comes at most 50 µs after the end of the ramp.
 
-The figures below were made at commit 3d4dcad by
+The figures below were made at commit 96cc7be by
 `coast-sizer bench bias --jobs 1 --figures doc/figures` on the schematic.
 
 | Figure | tt | ss | ff | Limit |
@@ -215,14 +216,14 @@ gave the figures below.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Reference current (µA) | 4.962 | 5.371 | 4.284 | |
+| Reference current (µA) | 4.962 | 5.370 | 4.284 | |
 | Reference against VT·ln 8/Rp | +1.6 % | +2.5 % | +0.6 % | within 5 % |
-| VBN tail copy, sizer (µA) | 25.54, 26.00 | 27.61, 27.89 | 22.06, 22.66 | within 5 % |
-| VBI tail copy, sizer (µA) | 23.06, 23.50 | 24.94, 25.21 | 19.91, 20.48 | within 5 % |
+| VBN tail copy, sizer (µA) | 25.53, 26.00 | 27.61, 27.89 | 22.06, 22.66 | within 5 % |
+| VBI tail copy, sizer (µA) | 23.05, 23.50 | 24.94, 25.21 | 19.91, 20.48 | within 5 % |
 | VBC tail copy, sizer (µA) | 51.17, 52.00 | 55.28, 55.78 | 44.24, 45.32 | within 5 % |
-| VCM (V) | 1.4495 | 1.4672 | 1.4360 | 1.40 to 1.50 |
+| VCM (V) | 1.4495 | 1.4673 | 1.4360 | 1.40 to 1.50 |
 | Bias supply current (µA) | 131.3 | 141.8 | 113.8 | below 150 |
-| Start, 1 µs ramp (µs) | 0.927 | 1.032 | 0.821 | |
+| Start, 1 µs ramp (µs) | 0.928 | 1.033 | 0.822 | |
 | Start, 1 ms ramp (ms) | 0.702 | 0.723 | 0.686 | |
 
 Every check passed on both netlists at tt, ss and ff. The start-up
@@ -252,9 +253,9 @@ second.
 
 | Figure | slow_cold | fast_hot_low | slow_mos_fast_passives | fast_mos_slow_passives |
 |---|---|---|---|---|
-| Reference against VT·ln 8/Rp | −0.5 %, −1.4 % | +3.9 %, +2.8 % | −1.0 %, −2.1 % | +5.0 %, +4.1 % |
-| Worst tail against the sizer | −4.9 %, −5.6 % (VBI) | +0.6 % (VBI), −0.4 % (VBN) | −5.4 %, −6.3 % (VBI) | +1.9 %, +1.2 % (VBI) |
-| VCM (V) | 1.4403, 1.4373 | 1.4570, 1.4514 | 1.4289, 1.4253 | 1.4817, 1.4770 |
+| Reference against VT·ln 8/Rp | −0.5 %, −1.5 % | +3.9 %, +2.7 % | −1.0 %, −2.1 % | +5.0 %, +4.1 % |
+| Worst tail against the sizer | −4.9 %, −5.6 % (VBI) | +0.6 % (VBI), −0.4 % (VBN) | −5.4 %, −6.3 % (VBI) | +1.9 %, +1.1 % (VBI) |
+| VCM (V) | 1.4403, 1.4374 | 1.4570, 1.4514 | 1.4289, 1.4254 | 1.4817, 1.4770 |
 | Bias supply current (µA) | 91.8, 90.9 | 175.8, 173.9 | 111.6, 110.3 | 145.7, 144.4 |
 | Start, 1 ms ramp (ms) | 0.793, 0.793 | 0.687, 0.686 | 0.800, 0.799 | 0.615, 0.615 |
 
@@ -278,7 +279,9 @@ makes 3.5 %.
 - VCM rises by about 0.2 mV/K at tt (26 mV over −40 to 85 °C), because the
   core's ΔVBE rises about 3 % faster than absolute temperature. R4 is set
   from the hand VBE at 27 °C only.
-- The 1 ms start-up bench uses Gear integration, because the extracted
-  netlist stopped on a time step too small near 0.7 V of supply with the
-  trapezoidal rule.
+- The start-up bench gives every node 1 TΩ to ground and uses Gear
+  integration, because the extracted netlist stopped on a time step too
+  small near 0.7 V of supply without them. With both, every corner and
+  crossing started on both netlists at four time steps (the ramp and
+  settling divided into 1500 to 3000 steps).
 - Mismatch of the core and of the mirrors is not simulated.
