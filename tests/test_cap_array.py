@@ -277,7 +277,7 @@ MISSES = {
     ("cap_array_a1", "extracted", "tt code 0 against"): "miss: 2.072 pF against 1.907 pF (+8.6 %), limit 5 %",
     ("cap_array_b1", "extracted", "tt code 0 against"): "miss: 3.804 pF against 3.590 pF (+6.0 %), limit 5 %",
     ("cap_array_b2", "extracted", "tt code 0 against"): "miss: 4.906 pF against 4.665 pF (+5.2 %), limit 5 %",
-    ("cap_array_a2", "extracted", "ss bit-4 switch R/X against"): "miss: 0.00604 against 0.00333, limit 50 %",
+    ("cap_array_a2", "extracted", "ss bit-4 switch R/X against"): "miss: 0.00604 against 0.00333, limit 45 %",
 }
 
 

@@ -246,7 +246,7 @@ HAND_PERCENT    = 5.0
 RANGE_LOW       = 0.80
 RANGE_HIGH      = 1.27
 SWITCH_LIMIT    = 0.01
-SWITCH_HAND_PCT = 50.0
+SWITCH_HAND_PCT = 45.0    # a factor of two either way fails
 CM_CODES        = (0, 16, 31)
 V5_CODES        = range(4)
 

@@ -248,8 +248,8 @@ comparisons miss.
 | cap_array_b2 | schematic | +1.1 % | +0.9 % | 0.358 against 0.333 % |
 | cap_array_b2 | extracted | **+5.2 %** | +2.3 % | 0.479 against 0.333 % |
 
-The limits are 5 % for the sums and 50 % for R/X. The R/X check at 1 % is
-met in every case.
+The limits are 5 % for the sums and 45 % for R/X, so that a factor of two
+either way fails. The R/X limit of 1 % is met in every case.
 
 The common-mode capacitance per side is listed below in pF at codes 0, 16
 and 31, for the node_load loop. It rises 2.0 to 2.15 times from code 0 to
