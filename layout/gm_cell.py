@@ -4,8 +4,9 @@
 import klayout.db as db
 
 from coast_sizer import design as design_file
-from coast_sizer.drawing import (ACTIV, CONT, CUT, ENDCAP, GATPOLY, METAL1, METAL2, METAL4, METALS,
-                                 PSD, RING_PSD, RING_WIDTH, VIA, VIA2, VIA_SPACE, Canvas, around, snap, um)
+from coast_sizer.drawing import (ACTIV, CONT, CUT, ENDCAP, GATPOLY, HBT_B, HBT_C, HBT_PSD, HBT_TRANS, METAL1,
+                                 METAL2, METAL4, METALS, RING_WIDTH, VIA, VIA2, VIA_SPACE, Canvas, around,
+                                 hbt_psd_sheet, snap, um)
 from coast_sizer.floorplan import hbt_array
 
 # ------------------------------------------------------------------------------
@@ -20,12 +21,6 @@ cell_name   = settings.get("name", "gm_cell")
 # ------------------------------------------------------------------------------
 # Floorplan
 # ------------------------------------------------------------------------------
-# npn13G2 in its own frame, collector up
-HBT_C       = (-0.925,  1.01,  0.925,  1.25)
-HBT_B       = (-0.975, -1.26,  0.975, -1.02)
-HBT_PSD     = (-3.35,  -3.33,  3.35,   3.78)
-HBT_TRANS   = (-2.45,  -2.43,  2.45,   2.88)
-
 # The pitches leave 0.24 um between the PCells' own p+ rings (Act.b is 0.21).
 PITCH_X     = 6.55
 PITCH_PAIR  = 6.5    # within a row pair, bases facing
@@ -118,14 +113,9 @@ for row in range(len(rows)):
 ring_inner = array_psd.enlarged(RING_MARGIN, RING_MARGIN)
 ring_outer, _ = canvas.guard_ring(ring_inner, RING_WIDTH, psd=False)
 
-# One pSD sheet over ring and array closes the gaps between the HBT footprints
-# (pSD.b). It is cut back from every TRANS window, because the PCell leaves
-# pSD out there and the collector contact must stay N+.
-psd_sheet = db.Region(ring_outer.enlarged(RING_PSD, RING_PSD).to_itype(layout.dbu))
-for row in range(len(rows)):
-    for x in column_x:
-        psd_sheet -= db.Region(local_box(row, x, HBT_TRANS).to_itype(layout.dbu))
-canvas.region(PSD, psd_sheet)
+# pSD over ring and array, open at every TRANS window
+hbt_psd_sheet(canvas, ring_outer,
+              [local_box(row, x, HBT_TRANS) for row in range(len(rows)) for x in column_x])
 
 # ------------------------------------------------------------------------------
 # Dummy ties
