@@ -10,7 +10,7 @@ SOURCES      := design/lpf.json $(wildcard coast_sizer/*.py coast_sizer/*/*.py)
 ROLES        := gm_cell gm_int
 LOADS        := node_load1 node_load2
 ARRAYS       := cap_array_a1 cap_array_a2 cap_array_b1 cap_array_b2
-NODE_CELLS   := bias $(ARRAYS)
+NODE_CELLS   := bias $(ARRAYS) $(LOADS)
 NETLISTS     := $(ROLES:%=build/cells/%.spice) $(SIZES:%=build/cells/gm_cell_n%.spice) $(NODE_CELLS:%=build/cells/%.spice)
 LAYOUTS      := $(ROLES:%=build/gds/%.gds) $(SIZES:%=build/gds/gm_cell_n%.gds) $(NODE_CELLS:%=build/gds/%.gds)
 EXTRACTED    := gm_cell $(NODE_CELLS)

@@ -35,20 +35,29 @@ VB4   b4 0 {b4*vdd}
 * ------------------------------------------------------------------------------
 * Node on np/nn, load on cp/cn
 * ------------------------------------------------------------------------------
-* VIP and VIN break the node at the load's ports: in common mode for the loop
-* gain, antisymmetric for the differential output resistance. IIP and IIN
-* inject the loop-gain current, ISP and ISN step the common-mode current.
+* The drivers' inputs are tied, so only the damping resistor of node 1 sets
+* the node's differential DC, and at node 2 a nanoampere of imbalance in an
+* extracted cell would move it by 0.1 V. RDC holds it near zero, as the
+* filter's loop does. It carries no common-mode current, and the load's own
+* resistance is measured at its ports.
+*
+* VIP and VIN break the node at the load's ports and inject the loop-gain
+* voltage in common mode; ISP and ISN step the common-mode current.
 XNODE np nn cmi vbn b0 b1 b2 b3 b4 0 node_drive
+RDC   np nn 1meg
 VIP   cp np dc 0 ac 0
 VIN   cn nn dc 0 ac 0
-IIP   0 np dc 0 ac 0
-IIN   0 nn dc 0 ac 0
 ISP   np 0 dc 0 pulse(0 {istep} {tstep} 1n 1n 1 2)
 ISN   nn 0 dc 0 pulse(0 {istep} {tstep} 1n 1n 1 2)
 
 XDUT  cp cn vcm vbc vdd 0 %DUT%
 
+* The operating point starts from the levels of a balanced node. With the
+* default gmin of ngspice, dynamic gmin stepping fails on some extracted runs and
+* ngspice falls back to true gmin stepping, which the runner counts as a
+* failure.
 .nodeset v(np)={vcm} v(nn)={vcm} v(cp)={vcm} v(cn)={vcm} v(xdut.%GATE%)={vdd-1.27}
+.options gmin=1e-13
 
 .control
 set units=degrees
@@ -84,7 +93,7 @@ echo "cg_rep = $&cg_rep"
 * loop gain, voltage injected in common mode
 alter @vip[acmag] = 1
 alter @vin[acmag] = 1
-ac dec 40 10k 1g
+ac dec 20 10k 1g
 let tv = -(v(np) + v(nn)) / (v(cp) + v(cn))
 let tv_mag = abs(tv)
 let tv_ph = cph(tv)
@@ -94,29 +103,8 @@ wrdata loop.txt tv_mag tv_ph
 alter @vip[acmag] = 0
 alter @vin[acmag] = 0
 
-* loop gain, current injected in common mode
-alter @iip[acmag] = 1
-alter @iin[acmag] = 1
-ac dec 40 10k 1g
-let ti = -(i(vip) + i(vin)) / (2 + i(vip) + i(vin))
-let ti_mag = abs(ti)
-let ti_ph = cph(ti)
-wrdata loop_i.txt ti_mag ti_ph
-alter @iip[acmag] = 0
-alter @iin[acmag] = 0
-
-* differential output resistance of the load
-alter @vip[acmag] = 0.5
-alter @vin[acmag] = -0.5
-ac lin 1 100 100
-let rd = -(v(cp) - v(cn)) / ((i(vip) - i(vin)) / 2)
-let rout_diff = real(rd)
-echo "rout_diff = $&rout_diff"
-alter @vip[acmag] = 0
-alter @vin[acmag] = 0
-
 * common-mode current step
-tran 1n 2.2u
+tran 4n 1.4u
 let vstep = (v(np) + v(nn)) / 2
 wrdata step.txt vstep
 .endc

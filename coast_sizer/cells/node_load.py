@@ -182,16 +182,17 @@ def lines(design, name):
 # ------------------------------------------------------------------------------
 # Bench limits
 # ------------------------------------------------------------------------------
-PHASE_MARGIN_DEG = 45.0
-UGF_MIN_HZ       = 5e6
-VCM_LOW_V        = 1.40
-VCM_HIGH_V       = 1.50
-ROUT_PERCENT     = 20.0
-SIGMA_PERCENT    = 25.0
-HAND_PERCENT     = 15.0
-SETTLE_MAX_S     = 1e-6
-SETTLE_BAND      = 0.02
-RINGING_MAX      = 0.3
+PHASE_MARGIN_DEG  = 45.0
+UGF_MIN_HZ        = 5e6
+VCM_LOW_V         = 1.40
+VCM_HIGH_V        = 1.50
+ROUT_PERCENT      = 20.0
+SIGMA_PERCENT     = 25.0
+HAND_PERCENT      = 15.0
+INJECTION_PERCENT = 5.0
+SETTLE_MAX_S      = 1e-6
+SETTLE_BAND       = 0.02
+RINGING_MAX       = 0.3
 
 CODES        = (0, 16, 31)
 SEEDS        = range(1, 51)
@@ -202,7 +203,9 @@ GROUND_SHARE = 0.5       # bench-only array: grounded share of the fixed part
 OFF_SHARE    = 0.02      # bench-only array: switch junction over a half
 
 LOOP_FIGURES = ("vout_cm", "vsd_p", "vsd_n", "vdsat_p", "vdsat_n", "gm_pair", "i_load", "i_rep",
-                "gm_rep", "cg_load", "cg_rep", "c_node", "rout_diff")
+                "gm_rep", "cg_load", "cg_rep", "c_node")
+ROUT_FIGURES = ("rout_diff",)
+ROUT_CODE    = 16
 MC_FIGURES   = ("i_p", "i_n")
 
 # arrays of each load: array, biquad, the sizer's node index
@@ -395,12 +398,18 @@ def crossing(table):
 
 
 def settling(table, start, band=SETTLE_BAND):
-    """Settling time and ringing of a step: (time to stay in band, second over first excursion)."""
+    """Settling time and ringing of a step: (time to stay in band, second over first excursion).
+
+    The final value is the mean of the last tenth of the window. A step still
+    outside the band there has not settled and is given the whole window,
+    which the bench makes longer than the settling limit.
+    """
     time, value = table[:, 0], table[:, 1]
     before = value[time < start]
     if len(before) == 0:
         raise cellbench.BenchError("the step table holds no point before the step")
-    initial, final = before[-1], value[-1]
+    tail = time >= time[-1] - (time[-1] - start) / 10
+    initial, final = before[-1], float(np.mean(value[tail]))
     change = final - initial
     if change == 0:
         raise cellbench.BenchError("the step moves the common mode by nothing")
@@ -408,8 +417,8 @@ def settling(table, start, band=SETTLE_BAND):
     outside = np.nonzero((np.abs(error) > band) & (time >= start))[0]
     if len(outside) == 0:
         settle = 0.0
-    elif outside[-1] + 1 >= len(time):
-        settle = math.inf
+    elif tail[outside[-1]]:
+        settle = time[-1] - start
     else:
         settle = time[outside[-1] + 1] - start
 
@@ -437,9 +446,14 @@ def sizer_loads(design):
             for corner, state in states.items()}
 
 
-def hand_ugf(values):
-    """k gm over 2 pi C of one side, k the load current over the replica current."""
-    return values["gm_pair"] * values["i_load"] / values["i_rep"] / (2 * math.pi * values["c_node"])
+def hand_ugf(values, steer=0.0):
+    """k (1 + a) gm over 2 pi C of one side.
+
+    k is the load current over the replica current and a the share of the
+    sense diode's current steered into the gate line.
+    """
+    share = values["i_load"] / values["i_rep"]
+    return values["gm_pair"] * share * (1 + steer) / (2 * math.pi * values["c_node"])
 
 
 # ------------------------------------------------------------------------------
@@ -449,17 +463,21 @@ def _view(netlist):
     return "extracted" if Path(netlist).resolve().parent.name == "extracted" else "schematic"
 
 
-def loop_jobs(design, name, netlist, corner, process, folder, tokens):
-    view = _view(netlist)
+def loop_jobs(design, name, netlist, corner, process, folder, tokens, array_view=None):
+    """Loop runs at every code and one output-resistance run per array."""
+    view = array_view or _view(netlist)
     jobs, arrays = [], {}
     for array, biquad, node in BENCH_NODES[name]:
         path, used = array_netlist(design, array, biquad, view, Path(folder) / corner.name)
         arrays[array] = used
+        drive = node_drive(design, name, array, biquad, node, path)
         for code in CODES:
-            header = spice.header_lines(corner, netlist, bench_params(design, name, process, code))
-            header += node_drive(design, name, array, biquad, node, path)
+            header = spice.header_lines(corner, netlist, bench_params(design, name, process, code)) + drive
             jobs.append(spice.Run(Path(folder) / corner.name / f"{array}_code{code}",
                                   _deck("node_load_loop.sp", tokens), header, LOOP_FIGURES))
+        header = spice.header_lines(corner, netlist, bench_params(design, name, process, ROUT_CODE)) + drive
+        jobs.append(spice.Run(Path(folder) / corner.name / f"{array}_rout",
+                              _deck("node_load_rout.sp", tokens), header, ROUT_FIGURES))
     return jobs, arrays
 
 
@@ -471,18 +489,23 @@ def mismatch_jobs(design, name, netlist, corner, process, folder, seeds=SEEDS):
             for seed in seeds]
 
 
-def _loop_figures(run_folder, printed, start=STEP_AT_S):
+def _loop_figures(run_folder, printed, steer=0.0, start=STEP_AT_S):
     run_folder = Path(run_folder)
     table = spice.read_table(run_folder / "loop.txt", ("tv_mag", "tv_ph"))
     ugf, margin = crossing(table)
     gbw = float(np.interp(math.log(GBW_AT_HZ), np.log(table[:, 0]), table[:, 1])) * GBW_AT_HZ
-    ugf_i, margin_i = crossing(spice.read_table(run_folder / "loop_i.txt", ("ti_mag", "ti_ph")))
     settle, ringing = settling(spice.read_table(run_folder / "step.txt", ("vstep",)), start)
-    return {**printed, "ugf_hz": ugf, "pm_deg": margin, "ugf_i_hz": ugf_i, "pm_i_deg": margin_i,
-            "settle_s": settle, "ringing": ringing, "gbw_hz": gbw, "hand_ugf_hz": hand_ugf(printed)}
+    return {**printed, "ugf_hz": ugf, "pm_deg": margin, "settle_s": settle, "ringing": ringing,
+            "gbw_hz": gbw, "hand_ugf_hz": hand_ugf(printed, steer)}
 
 
-def characterise(design, name, netlist, corners, folder, workers=2, mismatch_corners=("tt",), seeds=SEEDS):
+def _rout_figures(run_folder, printed):
+    ugf, margin = crossing(spice.read_table(Path(run_folder) / "loop_i.txt", ("ti_mag", "ti_ph")))
+    return {**printed, "ugf_i_hz": ugf, "pm_i_deg": margin}
+
+
+def characterise(design, name, netlist, corners, folder, workers=2, mismatch_corners=("tt",), seeds=SEEDS,
+                 array_view=None):
     netlist = Path(netlist)
     if not netlist.is_file():
         raise cellbench.BenchError(f"netlist {netlist} does not exist")
@@ -494,20 +517,21 @@ def characterise(design, name, netlist, corners, folder, workers=2, mismatch_cor
     jobs, arrays = [], {}
     for corner in corners.values():
         corner_jobs, arrays[corner.name] = loop_jobs(design, name, netlist, corner, processes[corner.name],
-                                                     folder, tokens)
+                                                     folder, tokens, array_view)
         jobs += corner_jobs
     for corner_name in mismatch_corners:
         if corner_name in corners:
             jobs += mismatch_jobs(design, name, netlist, corners[corner_name], processes[corner_name], folder, seeds)
     results = iter(spice.run_all(jobs, workers))
 
-    figures, runs = {}, {}
+    figures, runs, routs = {}, {}, {}
     for corner in corners.values():
-        runs[corner.name] = {}
+        runs[corner.name], routs[corner.name] = {}, {}
         for array, _, _ in BENCH_NODES[name]:
             for code in CODES:
                 run_folder = folder / corner.name / f"{array}_code{code}"
-                runs[corner.name][(array, code)] = _loop_figures(run_folder, next(results))
+                runs[corner.name][(array, code)] = _loop_figures(run_folder, next(results), STEER[name])
+            routs[corner.name][array] = _rout_figures(folder / corner.name / f"{array}_rout", next(results))
         figures[corner.name] = {f"array_{array}_view": used for array, used in arrays[corner.name].items()}
     for corner_name in mismatch_corners:
         if corner_name in corners:
@@ -517,17 +541,20 @@ def characterise(design, name, netlist, corners, folder, workers=2, mismatch_cor
                            for sample in samples]
             figures[corner_name]["mismatch_sigma"] = cellbench.sigma(differences) / math.sqrt(2)
             figures[corner_name]["mismatch_mean"] = statistics.fmean(differences)
-    return evaluate(design, name, figures, runs, sizer_loads(design))
+    return evaluate(design, name, figures, runs, routs, sizer_loads(design))
 
 
-def evaluate(design, name, figures, runs, sizer):
+def evaluate(design, name, figures, runs, routs, sizer):
     """Figures and checks from the runs of every corner, array and code."""
     checks = []
     for corner, by_run in runs.items():
         values = figures[corner]
         for (array, code), result in by_run.items():
-            for key in ("ugf_hz", "pm_deg", "ugf_i_hz", "settle_s", "ringing", "c_node", "gbw_hz", "hand_ugf_hz"):
+            for key in ("ugf_hz", "pm_deg", "settle_s", "ringing", "c_node", "gbw_hz", "hand_ugf_hz"):
                 values[f"{key}_{array}_{code}"] = result[key]
+        for array, result in routs[corner].items():
+            for key in ("rout_diff", "ugf_i_hz", "pm_i_deg"):
+                values[f"{key}_{array}"] = result[key]
 
         margins = {f"{array} code {code}": result["pm_deg"] for (array, code), result in by_run.items()}
         where, margin = lowest(margins)
@@ -551,8 +578,9 @@ def evaluate(design, name, figures, runs, sizer):
 
         first = next(iter(by_run.values()))
         for key in ("vout_cm", "vsd_p", "vsd_n", "vdsat_p", "vdsat_n", "gm_pair", "i_load", "i_rep",
-                    "gm_rep", "cg_load", "cg_rep", "rout_diff"):
+                    "gm_rep", "cg_load", "cg_rep"):
             values[key] = first[key]
+        values["rout_diff"] = next(iter(routs[corner].values()))["rout_diff"]
         checks.append(between(f"{corner} output common mode", values["vout_cm"], VCM_LOW_V, VCM_HIGH_V))
 
         sides = {"P": values["vsd_p"] - values["vdsat_p"], "N": values["vsd_n"] - values["vdsat_n"]}
@@ -571,7 +599,76 @@ def evaluate(design, name, figures, runs, sizer):
                                  predicted["sigma"], SIGMA_PERCENT))
         if corner == "tt":
             array = BENCH_NODES[name][0][0]
+            checks.append(cellbench.within(f"tt UGF ({array} code {ROUT_CODE}) by current against voltage injection",
+                                           routs[corner][array]["ugf_i_hz"], by_run[(array, ROUT_CODE)]["ugf_hz"],
+                                           INJECTION_PERCENT))
             result = by_run[(array, CODES[len(CODES) // 2])]
-            checks.append(cellbench.within(f"tt |T| f at 1 MHz ({array} code {CODES[len(CODES) // 2]}) against k gm / 2 pi C",
+            checks.append(cellbench.within(f"tt |T| f at 1 MHz ({array} code {CODES[len(CODES) // 2]}) against k (1 + a) gm / 2 pi C",
                                  result["gbw_hz"], result["hand_ugf_hz"], HAND_PERCENT))
     return figures, checks
+
+
+# ------------------------------------------------------------------------------
+# Plots
+# ------------------------------------------------------------------------------
+def plot(design, name, folder, out_dir):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    folder, out_dir = Path(folder), Path(out_dir)
+    corners = [path.name for path in sorted(folder.iterdir()) if path.is_dir() and not path.name.endswith("_mc")]
+    if not corners:
+        raise cellbench.BenchError(f"{folder} holds no bench runs; run the bench first")
+    out_dir.mkdir(parents=True, exist_ok=True)
+    view = folder.name.removeprefix(f"{name}_")
+    colours = {"tt": "tab:blue", "ss": "tab:red", "ff": "tab:green"}
+    styles = {0: "-", 16: "--", 31: ":"}
+    written = []
+
+    # loop gain of each array
+    for array, _, _ in BENCH_NODES[name]:
+        fig, (upper, lower) = plt.subplots(2, 1, figsize=(5, 4.4), sharex=True, dpi=100)
+        for corner in corners:
+            for code in CODES:
+                table = spice.read_table(folder / corner / f"{array}_code{code}" / "loop.txt", ("tv_mag", "tv_ph"))
+                style = {"color": colours.get(corner, "black"), "linestyle": styles.get(code, "-"), "linewidth": 1}
+                upper.semilogx(table[:, 0], 20 * np.log10(table[:, 1]), label=f"{corner} code {code}", **style)
+                lower.semilogx(table[:, 0], table[:, 2], **style)
+        upper.axhline(0, color="grey", linewidth=0.8)
+        upper.axvline(UGF_MIN_HZ, color="grey", linewidth=0.8)
+        lower.axhline(-180 + PHASE_MARGIN_DEG, color="grey", linewidth=0.8)
+        upper.set_ylabel("|T| (dB)")
+        upper.set_ylim(-30, 50)
+        lower.set_ylabel("phase (deg)")
+        lower.set_ylim(-200, 10)
+        lower.set_xlabel("frequency (Hz)")
+        upper.set_title(f"{name} CM loop with cap_array_{array}, {view}")
+        upper.legend(fontsize=6, ncol=3)
+        for axis in (upper, lower):
+            axis.grid(alpha=0.3)
+        fig.tight_layout()
+        path = out_dir / f"{name}_loop_{array}.png"
+        fig.savefig(path)
+        plt.close(fig)
+        written.append(path)
+
+    # common-mode step at both ends of the capacitance
+    ends = ((BENCH_NODES[name][0][0], CODES[0]), (BENCH_NODES[name][1][0], CODES[-1]))
+    fig, axis = plt.subplots(figsize=(5, 3.2), dpi=100)
+    for corner in corners:
+        for (array, code), style in zip(ends, ("-", ":")):
+            table = spice.read_table(folder / corner / f"{array}_code{code}" / "step.txt", ("vstep",))
+            axis.plot((table[:, 0] - STEP_AT_S) * 1e9, (table[:, 1] - table[0, 1]) * 1e3, linestyle=style,
+                      color=colours.get(corner, "black"), linewidth=1, label=f"{corner} {array} code {code}")
+    axis.set_xlabel("time after the step (ns)")
+    axis.set_ylabel("output CM change (mV)")
+    axis.set_title(f"{name} CM step of {STEP_A * 1e6:g} uA per side, {view}")
+    axis.legend(fontsize=6)
+    axis.grid(alpha=0.3)
+    fig.tight_layout()
+    path = out_dir / f"{name}_step.png"
+    fig.savefig(path)
+    plt.close(fig)
+    written.append(path)
+    return written

@@ -1,0 +1,88 @@
+* node_load_rout.sp  node load output resistance and current-injected loop gain
+* ==============================================================================
+* The runner adds the corner's models, .temp, vdd, the node load, the
+* subcircuit node_drive (drivers, damping and capacitor array of the node) and
+* the parameters below, and names the cell and its probed devices in place of
+* the %NAME% tokens.
+*   itail, tail_w, tail_l, tail_ng, tail_rs_w, tail_rs_l   CMFB tail replica
+*   it, drv_w, drv_l, drv_ng, drv_rs_w, drv_rs_l           driver tail replica
+*   vcm, vcmi, b0 to b4, istep, tstep                      levels and code
+
+* ------------------------------------------------------------------------------
+* Supply and references
+* ------------------------------------------------------------------------------
+VDD   vdd 0 {vdd}
+VCM   vcm 0 {vcm}
+VCMI  cmi 0 {vcmi}
+
+ICMFB vdd vbc {itail}
+XMC   vbc vbc sc 0 sg13_hv_nmos w={tail_w} l={tail_l} ng={tail_ng}
+XRC   sc 0 0 rppd w={tail_rs_w} l={tail_rs_l}
+
+IDRV  vdd vbn {2*it}
+XMD   vbn vbn sd 0 sg13_hv_nmos w={drv_w} l={drv_l} ng={drv_ng}
+XRD   sd 0 0 rppd w={drv_rs_w} l={drv_rs_l}
+
+* ------------------------------------------------------------------------------
+* Trim code
+* ------------------------------------------------------------------------------
+VB0   b0 0 {b0*vdd}
+VB1   b1 0 {b1*vdd}
+VB2   b2 0 {b2*vdd}
+VB3   b3 0 {b3*vdd}
+VB4   b4 0 {b4*vdd}
+
+* ------------------------------------------------------------------------------
+* Node on np/nn, load on cp/cn
+* ------------------------------------------------------------------------------
+* The drivers' inputs are tied, so only the damping resistor of node 1 sets
+* the node's differential DC, and at node 2 a nanoampere of imbalance in an
+* extracted cell would move it by 0.1 V. RDC holds it near zero, as the
+* filter's loop does. It carries no common-mode current, and the load's own
+* resistance is measured at its ports.
+*
+* VIP and VIN break the node at the load's ports and drive it antisymmetric
+* for the differential output resistance; IIP and IIN inject the loop-gain
+* current in common mode.
+XNODE np nn cmi vbn b0 b1 b2 b3 b4 0 node_drive
+RDC   np nn 1meg
+VIP   cp np dc 0 ac 0
+VIN   cn nn dc 0 ac 0
+IIP   0 np dc 0 ac 0
+IIN   0 nn dc 0 ac 0
+
+XDUT  cp cn vcm vbc vdd 0 %DUT%
+
+* The operating point starts from the levels of a balanced node. With the
+* default gmin of ngspice, dynamic gmin stepping fails on some extracted runs and
+* ngspice falls back to true gmin stepping, which the runner counts as a
+* failure.
+.nodeset v(np)={vcm} v(nn)={vcm} v(cp)={vcm} v(cn)={vcm} v(xdut.%GATE%)={vdd-1.27}
+.options gmin=1e-13
+
+.control
+set units=degrees
+set wr_singlescale
+set wr_vecnames
+option numdgt=10
+
+* loop gain, current injected in common mode
+alter @iip[acmag] = 1
+alter @iin[acmag] = 1
+ac dec 20 10k 1g
+let ti = -(i(vip) + i(vin)) / (2 + i(vip) + i(vin))
+let ti_mag = abs(ti)
+let ti_ph = cph(ti)
+wrdata loop_i.txt ti_mag ti_ph
+alter @iip[acmag] = 0
+alter @iin[acmag] = 0
+
+* differential output resistance of the load
+alter @vip[acmag] = 0.5
+alter @vin[acmag] = -0.5
+ac lin 1 100 100
+let rd = -(v(cp) - v(cn)) / ((i(vip) - i(vin)) / 2)
+let rout_diff = real(rd)
+echo "rout_diff = $&rout_diff"
+.endc
+.end
