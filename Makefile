@@ -75,7 +75,7 @@ $(ARRAYS:%=build/gds/%.gds): build/gds/%.gds: layout/cap_array.py $(SOURCES)
 	@mkdir -p $(@D)
 	$(KLAYOUT_RUN) -rd out=$@ -rd cell=$* -r layout/cap_array.py
 
-build/gds/bias.gds: layout/bias.py $(SOURCES)
+build/gds/bias.gds: layout/bias.py cells/bias.spice $(SOURCES)
 	@mkdir -p $(@D)
 	$(KLAYOUT_RUN) -rd out=$@ -rd cell=bias -r layout/bias.py
 
@@ -115,6 +115,11 @@ benches: extract
 	$(PYTHON) -m coast_sizer.cli characterise --jobs $(JOBS) --mismatch tt,ss
 	$(PYTHON) -m coast_sizer.cli characterise --jobs $(JOBS) --mismatch tt,ss \
 	    --netlist build/extracted/gm_cell.spice --view extracted
+	status=0; for cell in $(NODE_CELLS); do \
+	    $(PYTHON) -m coast_sizer.cli bench $$cell --jobs $(JOBS) || status=1; \
+	    $(PYTHON) -m coast_sizer.cli bench $$cell --jobs $(JOBS) \
+	        --netlist build/extracted/$$cell.spice --view extracted || status=1; \
+	done; exit $$status
 
 test: extract fits size
 	$(PYTHON) -m pytest -q
