@@ -38,9 +38,13 @@ The table below holds the findings R1 to R9.
      - high
      - Each unit is two MIM halves from the outputs to inner nodes that
        sg13_hv_nmos switches pull to VSS, with the source at VSS.
-     - Not built yet. The cap_array bench of step 4 measures every code at
-       tt, ss and ff (each step within 10 % of the LSB) and the largest
-       switch's resistance at ss.
+     - Built in cap_array_a1, a2, b1 and b2, whose switches sit under the
+       trim units (switches beside the array left the extracted step at
+       code 24 of cap_array_a1 39 % short). ``tests/test_cap_array.py`` runs
+       the 32-code bench (``benches/cap_array_ac.sp``) at tt, ss and ff on
+       the schematic and the extracted netlists: every step within 0.4 % of
+       the corner's mean step, and the bit-4 switch at ss at 0.37 to 0.60 %
+       of its unit's reactance at 1 MHz (``doc/cap_array.md``).
    * - R2
      - Referring every cell's noise with a flat weight gives 104 µVrms where
        the node weights give 127.7 µVrms at 27 °C and 147 µVrms at ss, so
@@ -158,9 +162,13 @@ that could show each was run where its block exists.
        pending rows of node_load and cap_array now carry the rule: at least
        45° of phase margin and more than 5 MHz at codes 0 and 31 at every
        corner.
-     - Not built yet (pending ``cell:node_load`` and ``cell:cap_array``).
-       Step 4 brings a common-mode loop bench at codes 0 and 31 at tt, ss
-       and ff as a project row.
+     - ``benches/node_load_loop.sp`` and ``tests/test_node_load.py`` run
+       the loop at codes 0, 16 and 31 with the node's real arrays at tt, ss
+       and ff. The arrays swing about 2.1 times in common mode. The phase
+       margin is 46.4° or more everywhere, but the unity-gain frequency at
+       code 31 is 2.7 to 3.9 MHz (node_load1) and 1.1 to 1.7 MHz
+       (node_load2) on the schematic, a miss held in pending
+       ``cell:node_load`` (``doc/node_load.md``).
    * - C2
      - The crossing runs use the op bench, which sees only offset and supply
        current. A tail that lost headroom at 1.35 V input common mode, slow
@@ -348,8 +356,10 @@ here, and none eased a requirement or a limit.
      - high
      - The bias cell delivers one reference for each cell role, from a
        mirror of that role's own tail device and degeneration.
-     - The proxy builds one mirror for each role. The bias cell of step 4
-       carries it, with its bench checking every tail current.
+     - The proxy builds one mirror for each role. The bias cell carries one
+       replica for gm_cell, gm_int and the common-mode feedback tail, and
+       ``tests/test_bias.py`` holds every tail current within 5 % of the
+       sizer's at tt, ss and ff on both netlists (``doc/bias.md``).
    * - S3
      - Every operating point of the proxy with the mismatch libraries needs
        true gmin stepping after dynamic gmin stepping fails, with singular
