@@ -229,6 +229,20 @@ a third below the schematic's 44.6 MΩ. A DC check with ±10 mV at the ports
 gives the same 29.7 MΩ, so the drop is in the extracted cell and not in the
 measurement. Its cause is not found yet.
 
+The extracted node_load2 with the extracted arrays was run with the final
+decks by `coast-sizer bench node_load2 --jobs 1 --netlist
+build/extracted/node_load2.spice --view extracted` at 11:50 UTC on
+2026-12-23. It gives the figures below.
+
+| Figure, node_load2 extracted | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| Least phase margin, B2 code 0 (°) | 50.5 | 53.9 | 47.7 | at least 45 |
+| Least UGF, A2 code 31 (MHz) | 1.37 | 1.11 | 1.64 | above 5 (miss) |
+| Output common mode (V) | 1.446 | 1.445 | 1.447 | 1.40 to 1.50 |
+| Saturation margin VSD − VDSsat (V) | 0.639 | 0.442 | 0.849 | above 0 |
+| Differential Rout (MΩ) | 62.4 | 53.5 | 68.4 | sizer's 139, 133, 152 within 20 % (miss) |
+| Current sigma of one source (%) | 0.112 | | | sizer's 0.108 within 25 % |
+
 ## 7 Operating Range
 
 The cells were run at tt, ss and ff only. The load's saturation margin is
