@@ -647,11 +647,7 @@ def plot(design, name, folder, out_dir):
         upper.legend(fontsize=6, ncol=3)
         for axis in (upper, lower):
             axis.grid(alpha=0.3)
-        fig.tight_layout()
-        path = out_dir / f"{name}_loop_{array}.png"
-        fig.savefig(path)
-        plt.close(fig)
-        written.append(path)
+        written.append(_save(plt, fig, out_dir / f"{name}_loop_{array}.png"))
 
     # common-mode step at both ends of the capacitance
     ends = ((BENCH_NODES[name][0][0], CODES[0]), (BENCH_NODES[name][1][0], CODES[-1]))
@@ -666,9 +662,12 @@ def plot(design, name, folder, out_dir):
     axis.set_title(f"{name} CM step of {STEP_A * 1e6:g} uA per side, {view}")
     axis.legend(fontsize=6)
     axis.grid(alpha=0.3)
+    written.append(_save(plt, fig, out_dir / f"{name}_step.png"))
+    return written
+
+
+def _save(plt, fig, path):
     fig.tight_layout()
-    path = out_dir / f"{name}_step.png"
     fig.savefig(path)
     plt.close(fig)
-    written.append(path)
-    return written
+    return path
