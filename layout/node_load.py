@@ -52,6 +52,26 @@ ROWS = (
 )
 PORTS = node_load.PORTS.split()
 
+# The gate line G carries the pair's drain currents to the replica, and a
+# differential output steers them in opposite senses. Where the load gates
+# tap a wire that carries them, the two loads see different gate voltages,
+# which lowered the extracted differential Rout by a third. G is therefore
+# drawn as two buses: FORCE takes the drains, G the gates only, and they
+# meet at one point on the axis, where the joined drains of the VCM-side
+# pair devices drop.
+GATE_NET    = "G"
+FORCE       = "G force"
+JOINED      = ("XM2", "XM4")
+
+# In the same way the VDD ends of the load resistors have a bus of their
+# own, which meets the VDD bus only on the axis: the other VDD currents
+# (replica, sense diode, steering mirror) enter the VDD bus off the axis,
+# and their drop along it put 17 nA of differential current (tt) into the
+# extracted node_load1 with both outputs at VCM.
+SUPPLY      = "VDD"
+LOAD_SUPPLY = "VDD loads"
+LOAD_HEADS  = ("XRLP", "XRLN")
+
 # ------------------------------------------------------------------------------
 # Canvas
 # ------------------------------------------------------------------------------
@@ -95,6 +115,9 @@ def mos_cell(name):
     return pcell(kind, {"w": um(float(params["w"])), "l": um(float(params["l"])), "ng": params["ng"]})
 
 
+drain_bars = {}     # the drain bars of JOINED, drawn without terminals
+
+
 def draw_mos(name, cell, x_left, y_bottom):
     drain, gate, source, _ = devices[name]["nodes"]
     activ = boxes(cell, ACTIV)[0]
@@ -122,7 +145,10 @@ def draw_mos(name, cell, x_left, y_bottom):
             fill(METAL1, around(strip.center().x, y, STRIP_PAD, BAR))
             cuts(VIAS[0], around(strip.center().x, y, STRIP_PAD, BAR), VIA, VIA_SPACE, ENDCAP)
         bar = rect(METAL2, strips_of[0].left - 0.1, y - BAR / 2, strips_of[-1].right + 0.1, y + BAR / 2)
-        terminal(net, 2, bar)
+        if net == GATE_NET and name in JOINED:
+            drain_bars[name] = bar
+        else:
+            terminal(FORCE if net == GATE_NET else net, 2, bar)
     return activ
 
 
@@ -173,6 +199,8 @@ def draw_resistor_row(names, y_top):
         if trans.is_mirror():
             right, left = left, right
         for net, head in ((first, right), (second, left)):
+            if net == SUPPLY and name in LOAD_HEADS:
+                net = LOAD_SUPPLY
             terminal(net, 1, head, head.center().x)
     return region, y_bottom - 0.6
 
@@ -199,6 +227,16 @@ for kind, names in ROWS:
             pmos_region = region
     rows_drawn.append((kind, region))
     y = y_bottom - ROW_GAP
+
+# The VCM-side drains are joined by one Metal2 bar across the gap between
+# the two devices, which sit either side of the axis, and drop on the axis.
+if set(drain_bars) != set(JOINED):
+    raise RuntimeError(f"drains of {', '.join(JOINED)} on {GATE_NET} not found")
+left_bar, right_bar = sorted(drain_bars.values(), key=lambda box: box.left)
+joint = rect(METAL2, left_bar.right - BAR, left_bar.bottom, right_bar.left + BAR, left_bar.top)
+if not joint.left < 0 < joint.right:
+    raise RuntimeError("the joined drains do not straddle the axis")
+terminal(FORCE, 2, joint, 0.0)
 
 # ------------------------------------------------------------------------------
 # Taps
@@ -240,6 +278,7 @@ if len(nets) > 20:
 bus_y = {net: snap(channel[1] - BUS_MARGIN - index * BUS_PITCH) for index, net in enumerate(nets)}
 
 drops = []     # (net, x, low, high)
+reach = {net: [] for net in nets}
 
 
 def clear(net, x, low, high):
@@ -266,14 +305,24 @@ def choose_x(net, box, fixed, low, high):
     raise RuntimeError(f"no free drop for {net} on {box}")
 
 
+# the join of the load supply bus to the VDD bus, on the axis, before any drop
+low, high = sorted((bus_y[LOAD_SUPPLY], bus_y[SUPPLY]))
+drops.append((LOAD_SUPPLY, 0.0, low, high))
+rect(METAL3, -WIRE / 2, low - PAD / 2, WIRE / 2, high + PAD / 2)
+for net in (LOAD_SUPPLY, SUPPLY):
+    stack(around(0.0, bus_y[net], WIRE, BUS), 3, 4)
+    reach[net].append(0.0)
+
 # fixed and narrow drops first, so that the free ones steer around them
 order = sorted(range(len(terminals)),
                key=lambda index: (terminals[index][3] is None, terminals[index][2].width()))
-reach = {net: [] for net in nets}
 for index in order:
     net, level, box, fixed = terminals[index]
     y_term = box.center().y
-    low, high = sorted((y_term, bus_y[net]))
+    # the axis drop of FORCE runs on to the G bus and joins it there
+    joins = net == FORCE and fixed == 0.0
+    ends = (y_term, bus_y[net], bus_y[GATE_NET]) if joins else (y_term, bus_y[net])
+    low, high = min(ends), max(ends)
     x = choose_x(net, box, fixed, low, high)
     drops.append((net, x, low, high))
     reach[net].append(x)
@@ -281,6 +330,13 @@ for index in order:
     stack(around(x, y_term, PAD, PAD), level, 3)
     rect(METAL3, x - WIRE / 2, low - PAD / 2, x + WIRE / 2, high + PAD / 2)
     stack(around(x, bus_y[net], WIRE, BUS), 3, 4)
+    if joins:
+        stack(around(x, bus_y[GATE_NET], WIRE, BUS), 3, 4)
+        reach[GATE_NET].append(x)
+
+if [drop[1] for drop in drops if drop[0] == FORCE].count(0.0) != 1:
+    raise RuntimeError(f"{FORCE} does not join {GATE_NET} on the axis")
+
 
 for net in nets:
     left, right = min(reach[net]) - BUS, max(reach[net]) + BUS
