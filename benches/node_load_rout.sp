@@ -56,9 +56,12 @@ XDUT  cp cn vcm vbc vdd 0 %DUT%
 * The operating point starts from the levels of a balanced node. With the
 * default gmin of ngspice, dynamic gmin stepping fails on some extracted runs and
 * ngspice falls back to true gmin stepping, which the runner counts as a
-* failure.
+* failure. The dummy HBTs of the drivers and the inner nodes of the switched-off
+* trim units still left the extracted node_load1 singular at ff with the
+* schematic arrays, so every node also gets 1 TOhm to ground (rshunt). It
+* moves the differential Rout of node_load1 at tt by 0.007 %.
 .nodeset v(np)={vcm} v(nn)={vcm} v(cp)={vcm} v(cn)={vcm} v(xdut.%GATE%)={vdd-1.27}
-.options gmin=1e-13
+.options gmin=1e-13 rshunt=1e12
 
 .control
 set units=degrees

@@ -264,12 +264,6 @@ def _netlist(name, view):
     return path
 
 
-EXTRACTED_MISS = ("miss: on the extracted node_load1 at ss (b1 code 0) ngspice reports 'Dynamic gmin stepping "
-                  "failed', which spice.run refuses (review case S3)")
-EXTRACTED_ROUT_MISS = ("miss: extracted node_load2 Rout 53.5 to 68.4 MOhm at tt, ss and ff against the sizer's "
-                       "133 to 152")
-
-
 def _bench(name, view, tmp_path_factory):
     # a failed run is kept, so that every test of it fails at once
     if (name, view) not in RESULTS:
@@ -291,14 +285,9 @@ def _check(checks, start):
     return found[0]
 
 
-def _view_marks(name, view):
-    failed = name == "node_load1" and view == "extracted"
-    return [pytest.mark.xfail(reason=EXTRACTED_MISS, strict=True)] if failed else []
-
-
 def _cases(marks=lambda name, view, corner: ()):
     return [pytest.param(name, view, corner, id=f"{name}-{view}-{corner}",
-                         marks=_view_marks(name, view) or list(marks(name, view, corner)))
+                         marks=list(marks(name, view, corner)))
             for name in NAMES for view in ("schematic", "extracted") for corner in CORNERS]
 
 
@@ -307,8 +296,6 @@ def _ugf_marks(name, view, corner):
 
 
 def _rout_marks(name, view, corner):
-    if view == "extracted":
-        return [pytest.mark.xfail(reason=EXTRACTED_ROUT_MISS, strict=True)]
     return [pytest.mark.xfail(reason=ROUT_MISS[name], strict=True)] if corner in ("tt", "ss") else []
 
 
@@ -351,15 +338,14 @@ def test_mismatch_sigma_against_the_sizer(name, tmp_path_factory):
     assert _check(checks, "tt source current sigma").passed
 
 
-@pytest.mark.parametrize("name, view", [pytest.param(name, view, marks=_view_marks(name, view))
-                                         for name in NAMES for view in ("schematic", "extracted")])
+@pytest.mark.parametrize("name, view", [(name, view) for name in NAMES for view in ("schematic", "extracted")])
 def test_loop_gain_against_hand_and_current_injection(name, view, tmp_path_factory):
     _, checks = _bench(name, view, tmp_path_factory)
     assert _check(checks, "tt |T| f at 1 MHz").passed
     assert _check(checks, "tt UGF").passed
 
 
-@pytest.mark.parametrize("name", [pytest.param(name, marks=_view_marks(name, "extracted")) for name in NAMES])
+@pytest.mark.parametrize("name", NAMES)
 def test_extracted_loop_follows_the_schematic(name, tmp_path_factory):
     # wiring adds a little capacitance to the gate line and the outputs
     schematic, _ = _bench(name, "schematic", tmp_path_factory)
@@ -367,3 +353,12 @@ def test_extracted_loop_follows_the_schematic(name, tmp_path_factory):
     for corner in CORNERS:
         assert extracted[corner]["pm_worst_deg"] == pytest.approx(schematic[corner]["pm_worst_deg"], abs=3)
         assert extracted[corner]["ugf_worst_hz"] == pytest.approx(schematic[corner]["ugf_worst_hz"], rel=0.1)
+
+
+@pytest.mark.parametrize("name", NAMES)
+def test_extracted_rout_follows_the_schematic(name, tmp_path_factory):
+    # with one gate bus the extracted Rout was a third lower (review case N5)
+    schematic, _ = _bench(name, "schematic", tmp_path_factory)
+    extracted, _ = _bench(name, "extracted", tmp_path_factory)
+    for corner in CORNERS:
+        assert extracted[corner]["rout_diff"] == pytest.approx(schematic[corner]["rout_diff"], rel=0.05)
