@@ -11,7 +11,9 @@ by working concrete cases through it. A second reading of the plan and the
 specification added the cases C1 to C4, which were found by reading only and
 then run here where their block exists. The findings R10 to R14 come from a
 review of the sizing steps, and the cases S1 to S4 were found while
-building the sizer. Each finding is kept below with its
+building the sizer. A review of the sizing changes gave V1 to V5. The cases N1 to N5 were found while building the node
+cells, and P1 to P5 come from a review of the cell split by one reviewer
+who had no part in it. Each finding is kept below with its
 failing case, its severity, the fix or the reason for none, and the test or
 run that covers it. A finding whose part is not built yet names the step of
 the plan that will carry its test.
@@ -474,3 +476,197 @@ offset by Monte Carlo, I/Q phase, PSRR, HD3, area, flicker noise, the
 common-mode feedback circuit, bias start-up, the cap_array and the layout
 were not checked.
 
+
+7 Cases found while building the node cells
+===========================================
+
+Building node_load, cap_array and bias showed the cases below. Each was run
+here, and none eased a requirement or a limit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - N1
+     - The plan and the step's issue put the trim switches beside the
+       capacitor array. A layout of cap_array_a1 with the switches in columns
+       beside the array and the inner nodes on Metal3 tracks under the rows
+       gave each inner node 10 to 21 fF of wiring, coupled to the others,
+       and the extracted step at code 24 was 39 % short of the LSB.
+     - high
+     - Every trim unit half has its own switch under its bottom plate, so
+       every inner node carries the same short wiring. The switches are not
+       beside the array, as the plan and the issue asked, and the pending
+       row ``layout:common_centroid`` says so.
+     - ``tests/test_cap_array.py`` on the extracted arrays at tt, ss and ff:
+       every step within 0.4 % of the corner's mean step
+       (``doc/cap_array.md``, section 5).
+   * - N2
+     - One node load serves nodes A1 and B1, whose common-mode capacitance
+       spans 3.6 times (2.80 pF at A1 code 0 to 10.09 pF at B1 code 31 at
+       tt). The load gate line puts the second pole near 10.5 MHz, so the
+       loop that keeps 45° at A1 code 0 crosses at 3.27 MHz (tt) and
+       2.67 MHz (ss) at B1 code 31, against 5 MHz. node_load2 crosses at
+       1.1 to 1.7 MHz at A2 code 31, where 5 MHz needs 760 µS from
+       11.75 µA per side.
+     - high
+     - None in the cell. Four attempts (``doc/node_load.md``, section 9)
+       show that the product of loop transconductance and second pole is
+       set by the loads' degenerated transconductance over their gate
+       capacitance, which the sizer owns: loads of 1 µm channel meet the
+       loop at every corner with a source sigma of 0.206 % against 0.135 %.
+       The sizer must carry the loop as a constraint on the loads' channel
+       length and current, priced in offset.
+     - ``tests/test_node_load.py`` holds the miss at every corner as a
+       strict expected failure, and the pending row ``cell:node_load``
+       prints it with the attempts' best figures.
+   * - N3
+     - The sizer's supply budget counts 20 µA for each common-mode feedback
+       and 30 µA of bias a channel. The built node load draws 104 µA besides
+       the current it passes to the gm cells (two tails of 52 µA), 0.34 mA
+       more for the four nodes of a channel, and the bias cell draws up to
+       176 µA. Added to the sizer's 0.261 mA a channel at tt, the hand sum
+       is at most about 0.75 mA a channel against the 1.5 mA of row idd.
+     - low
+     - None now. The row keeps about half its margin. The sizer's estimate
+       is to take the cell's tail current when the sizer is next changed
+       (pending ``sizer:filter``).
+     - The supply-current row of the filter (step 5). ``doc/node_load.md``
+       prints the cell's own current.
+   * - N4
+     - The extracted node_load1 with the schematic arrays found no
+       operating point at ss (and, after the layout change of N5, at ff)
+       without the gmin fallback that the runner refuses, as in case S3,
+       although node sets put every port at 1.45 V and gmin is set to
+       1e-13. The singular nodes named in the logs are the internal bases
+       of the drivers' dummy HBTs.
+     - medium
+     - The node-load decks give every node 1 TΩ to ground (ngspice's
+       rshunt), which moves the differential Rout of node_load1 at tt by
+       0.007 %. The failing run then converges without any stepping.
+     - ``tests/test_node_load.py`` runs the extracted node_load1 and
+       node_load2 at tt, ss and ff, and every run must converge, because
+       the runner fails any run that reports a failed step.
+   * - N5
+     - The extracted node loads had a differential output resistance a
+       third (node_load1) to two fifths (node_load2) below the schematic's
+       at tt (29.7 against 44.6 MΩ, 62.4 against 105.7 MΩ). A probe of the
+       extracted netlists, shorting one class of wire at a time, traced it
+       to the gate line: the differential drain currents of XM2 and XM4
+       flowed through wire that the load gates tapped, and set their gates
+       0.47 mV apart per volt of differential output. The VDD bus did the
+       same for the DC currents, which put 17 nA (node_load1) of
+       differential current into the cell with both ports at VCM.
+     - medium
+     - The layout joins the drains of XM2 and XM4 on the axis and gives
+       them, and the load resistors' VDD ends, buses of their own that meet
+       the gate and VDD buses at one point on the axis. The extracted Rout
+       is then 44.8 and 105.6 MΩ at tt, and the differential current 2.4
+       and 0.3 nA (``doc/node_load.md``, section 5).
+     - ``test_extracted_rout_follows_the_schematic`` holds the extracted
+       Rout within 5 % of the schematic's at every corner.
+
+8 Review of the cell split
+==========================
+
+The split of the integrator node into cells (the common-mode feedback
+inside each node load, two node loads, four capacitor arrays with a switch
+under every trim unit, one bias cell with a reference for each role) was
+given to one reviewer who had no part in it, with the requirements, the
+specification, the plan and a note of the split with its sizes, but none of
+the project's benches or results. The reviewer worked cases by hand and
+with ngspice decks of their own, with ideal current sinks for the gm cells
+and arrays without wiring, and stopped at five faults, listed below with
+what was done here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - The common-mode loop misses 5 MHz in 38 of the reviewer's 60 cases:
+       1.14 MHz at A2 code 31 at ss, 2.73 MHz at B1 code 31 at ss. Raising
+       the gain of node_load2 until A2 crosses 5 MHz at ss leaves 17° at A2
+       code 0 at ff, because the pole of the 5 µm gate line is slow. Another
+       0.3 pF of collector capacitance a side takes B1 to 2.66 MHz at ss,
+       and a differential level of ±100 mV at the sense gates takes A1 from
+       4.82 to 3.43 MHz and A2 from 1.14 to 0.80 MHz.
+     - high
+     - As case N2. The reviewer proposes a loop sized for each node, and a
+       load split into a long-channel part on a fixed bias and a
+       short-channel part that the feedback drives, which keeps the long
+       part's matching. Both change the loads, which the sizer owns.
+     - ``tests/test_node_load.py`` (strict expected failures at every
+       corner) and pending ``cell:node_load``. The bench runs at zero
+       differential level, so the ±100 mV case is not run here.
+   * - P2
+     - 200 load pairs with the kit's mismatch libraries give 0.118 % a
+       source for node_load1 at tt, against the 0.05 % of the plan's
+       budget, which would lift the channel's offset sigma to 1.67 mV at
+       85 °C.
+     - medium
+     - None in the design. The budget of the plan's section 7 is the first
+       hand point. The sizer takes each load's sigma from the kit's
+       mismatch model (0.125 % for node_load1 at tt) and carries it in its
+       offset sum, which meets 1.6 mV at ss (``doc/sizing.md``). The
+       reviewer's figure agrees with the sizer within 6 %.
+     - ``test_mismatch_sigma_against_the_sizer`` holds the 50-sample sigma
+       of each load within 25 % of the sizer's (0.135 % against 0.125 % for
+       node_load1).
+   * - P3
+     - The loads' noise, mostly that of their degeneration resistors, adds
+       35 to 51 µVrms referred to the input, which lifts the plan's
+       147 µVrms at ss past the 150 µVrms limit.
+     - medium
+     - None in the design. The sizer refers each load's noise through its
+       node (``doc/sizing.md``, section 4: 15.8 to 21.6 µVrms a node at ss,
+       against the reviewer's 14.8 to 22.0) and predicts 70.6 µVrms at ss
+       in all. The 147 µVrms is the plan's first point.
+     - The sizer's noise table, rebuilt in every CI run. No .noise bench of
+       one load against 4kT/R was built; the channel's noise row at ss
+       comes with step 5.
+   * - P4
+     - Capacitance outside the array does not follow the trim or the MIM
+       corner. The reviewer measured 2.95 fF at the collector of one
+       npn13G2 at tt; a run here gives 2.95 fF at VCB = 0 and 2.80 fF at
+       VCB = 1 V, against the sizer's 0.9 fF an instance. With N = 56 and
+       two cells at node 1 that is about 115 fF more at A1, which would
+       take the code-0 corner at ss below the sizer's 1030 kHz spare.
+     - medium
+     - None yet. The sizer is to take the collector capacitance from the
+       kit at the bias point, and the array's fixed part is then sized net
+       of it (the reviewer proposes 20 to 22 grounded units a side for A1
+       instead of 27). The step check of the capacitor-array tests already
+       judges each step against its own corner's mean step, as the reviewer
+       asks.
+     - Not covered yet. The channel's ac bench at ss, code 0 (step 5), and
+       pending ``sizer:filter``.
+   * - P5
+     - With a bit off, a trim unit's inner node holds the level it had at
+       power-up (about 1.4 V) for 0.6 s or more. The first time the search
+       sets bit 4, the output common mode falls from 1.445 to 0.935 V and
+       takes 0.13 µs (A1) to 0.73 µs (A2) to return within 10 mV.
+     - low
+     - The trim loop holds every bit on from reset until the supply and the
+       common-mode loop have settled, then starts the search.
+     - Not built (pending ``trim:sar_counter``). The trim loop's transient
+       from a supply ramp comes with it.
+
+The reviewer also worked, without finding a fault, the operating points at
+five corners (output common mode within 7 mV of VCM), the rejection of a
+differential signal by the pair, the steering mirror, the switch loss (at
+most 1.5·10⁻³ at ss), the uniformity of the steps within an array (0.1 %),
+the common-mode capacitance swing of 2.1 times, the supply current and the
+kit's rule on devices under MIM. The bias cell, its start-up, the layouts,
+the extraction, coupling through the shared bias lines, PSRR, HD3, area,
+large signals and the whole filter were not checked.
