@@ -440,9 +440,12 @@ here.
      - medium
      - As case C1: part of each fixed capacitance goes from each output to
        VSS, and the common-mode loop is sized for both ends of the trim.
-     - The node_load bench of step 4 at codes 0 and 31 at tt, ss and ff
-       (pending ``cell:node_load``). The reviewer also asks for code 16 and
-       for a code change during operation, which that bench is to add.
+     - ``benches/node_load_loop.sp`` runs codes 0, 16 and 31 of both
+       arrays of each node load at tt, ss and ff (``tests/test_node_load.py``,
+       pending ``cell:node_load`` for the unity-gain miss). A code change
+       during operation was not run; the review of the cell split found its
+       worst form at the first switch-on after power-up (case P5), which the
+       trim loop's transient is to cover.
    * - V4
      - The sizer's load headroom of 0.004 V at ss is 0.163 V (node 1) and
        0.234 V (node 2) against the kit's own saturation voltage.
@@ -452,8 +455,10 @@ here.
        output curves, and the kit's saturation voltage is lower than that
        overdrive. The constraint is therefore conservative by about 0.16 V.
        A fit over a wider VDS range would give the room back.
-     - The node_load bench of step 4 measures each load's VSD against its
-       saturation at every corner.
+     - ``test_output_common_mode_and_saturation`` holds each load's VSD
+       above the kit's VDSsat at every corner on both netlists. At ss the
+       margin is 0.37 V (node_load1) and 0.44 V (node_load2)
+       (``doc/node_load.md``), which bears out the conservatism.
    * - V5
      - At code 0 a step is 2.2 % of the array, so the trimmed corner lies
        within 1.1 % of 1 MHz, not the 0.85 % stated. With the reviewer's
@@ -464,8 +469,12 @@ here.
        now prints the step at code 0. The sizer's own parasitics give
        1033 kHz at code 0 at ss. The off-state capacitance of the trim
        units is not in the model until the cap_array exists.
-     - The cap_array bench of step 4 at codes 0 to 3 at ss, against the
-       sizer's code-0 corner.
+     - The cap_array bench (``benches/cap_array_ac.sp``) at codes 0 to 3 at
+       ss on both netlists, against the sizer's array scale: the extracted
+       arrays lie −0.42 to +1.05 % from it at code 0, which by hand moves the
+       code-0 corner at ss to about 1029 kHz (``doc/cap_array.md``). With the
+       collector capacitance of case P4 it falls further; the channel's ac
+       bench of step 5 is to settle it.
 
 The reviewer also worked, without finding a fault, the load term
 k·σd·VT·(1 + r), the Re-half drops, the tail headroom, the highest and lowest
@@ -566,9 +575,9 @@ here, and none eased a requirement or a limit.
      - The layout joins the drains of XM2 and XM4 on the axis and gives
        them, and the load resistors' VDD ends, buses of their own that meet
        the gate and VDD buses at one point on the axis. The extracted Rout
-       is then 44.8 and 105.6 MΩ at tt, and the differential current 2.4
+       is then 44.7 and 106.0 MΩ at tt, and the differential current 2.4
        and 0.3 nA (``doc/node_load.md``, section 5).
-     - ``test_extracted_rout_follows_the_schematic`` holds the extracted
+     - ``test_extracted_cell_follows_the_schematic`` holds the extracted
        Rout within 5 % of the schematic's at every corner.
 
 8 Review of the cell split

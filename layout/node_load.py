@@ -337,7 +337,6 @@ for index in order:
 if [drop[1] for drop in drops if drop[0] == FORCE].count(0.0) != 1:
     raise RuntimeError(f"{FORCE} does not join {GATE_NET} on the axis")
 
-
 for net in nets:
     left, right = min(reach[net]) - BUS, max(reach[net]) + BUS
     rect(METAL4, left, bus_y[net] - BUS / 2, right, bus_y[net] + BUS / 2)

@@ -346,19 +346,12 @@ def test_loop_gain_against_hand_and_current_injection(name, view, tmp_path_facto
 
 
 @pytest.mark.parametrize("name", NAMES)
-def test_extracted_loop_follows_the_schematic(name, tmp_path_factory):
+def test_extracted_cell_follows_the_schematic(name, tmp_path_factory):
     # wiring adds a little capacitance to the gate line and the outputs
     schematic, _ = _bench(name, "schematic", tmp_path_factory)
     extracted, _ = _bench(name, "extracted", tmp_path_factory)
     for corner in CORNERS:
         assert extracted[corner]["pm_worst_deg"] == pytest.approx(schematic[corner]["pm_worst_deg"], abs=3)
         assert extracted[corner]["ugf_worst_hz"] == pytest.approx(schematic[corner]["ugf_worst_hz"], rel=0.1)
-
-
-@pytest.mark.parametrize("name", NAMES)
-def test_extracted_rout_follows_the_schematic(name, tmp_path_factory):
-    # with one gate bus the extracted Rout was a third lower (review case N5)
-    schematic, _ = _bench(name, "schematic", tmp_path_factory)
-    extracted, _ = _bench(name, "extracted", tmp_path_factory)
-    for corner in CORNERS:
+        # with one gate bus the extracted Rout was a third lower (review case N5)
         assert extracted[corner]["rout_diff"] == pytest.approx(schematic[corner]["rout_diff"], rel=0.05)

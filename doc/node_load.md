@@ -137,14 +137,35 @@ and its gates by a poly bar and a Metal1 line. Every terminal drops on
 Metal3 to its net's Metal4 bus in the channel, and the ports are labelled
 on their buses.
 
-The figures below come from `signoff run build/try/CELL.toml --only
+Two nets have a second bus, which meets the first at one point on the
+axis. The gate line G carries the pair's drain currents to the replica,
+and a differential output steers those of XM2 and XM4 in opposite senses.
+With one bus, the load gates tapped wire that carried them, so the two
+loads saw different gate voltages: the extracted differential Rout was
+29.7 MΩ against 44.6 MΩ on the schematic (node_load1) and 62.4 against
+105.7 MΩ (node_load2) at tt. The drains of XM2 and XM4 are now joined by one
+Metal2 bar across the gap between them and drop on the axis to a bus of
+their own (with the replica's and the steering mirror's drains), which
+joins the bus of the gates on the axis. The VDD ends of the load resistors
+also have their own bus, joined to the VDD bus on the axis: the replica,
+the sense diode and the steering mirror draw their current from the VDD
+bus off the axis, and its drop had put 17 nA (node_load1) and 5.5 nA
+(node_load2) of differential current into the extracted cells with both
+outputs forced to VCM at tt. With both buses the extracted Rout is 44.7 and
+106.0 MΩ at tt (section 6), and the differential current 2.4 and 0.3 nA.
+The currents come from the Rout deck at tt with both ports tied to VCM,
+run on the layout of commit 71c07a3 and on that of commit 55efd9c.
+
+The figures below come from `signoff run build/try/node_load.toml --only
 drc,lvs,pex -j 1` with parasitics = "rc" and `signoff extract`, which passed
-DRC, LVS and extraction on both cells after commit 930be1b.
+DRC, LVS and extraction on both cells with both split buses. The
+resistors are the R elements of the extracted netlist other than the
+Rfloat ties, and the wiring capacitance is the sum of its C elements.
 
 | Cell | Width × height (µm) | Area (µm²) | Wiring capacitance (fF) | Resistors of wiring |
 |---|---|---|---|---|
-| node_load1 | 177.68 × 80.73 | 14 343 | 421.7 | 424 |
-| node_load2 | 228.76 × 80.60 | 18 438 | 476.3 | 414 |
+| node_load1 | 177.68 × 80.73 | 14 343 | 422.0 | 423 |
+| node_load2 | 228.76 × 80.60 | 18 438 | 484.5 | 421 |
 
 The width is set by the two load resistors end to end.
 
@@ -165,7 +186,10 @@ injects the loop-gain current in common mode. `benches/node_load_mc.sp`
 holds both outputs at 1.45 V and prints the two source currents of one
 mismatch sample. node_load1 is run with cap_array_a1 (least capacitance)
 and cap_array_b1 (most), node_load2 with cap_array_a2 and cap_array_b2, at
-codes 0, 16 and 31.
+codes 0, 16 and 31. The loop and Rout decks set gmin to 1e-13 and give every
+node 1 TΩ to ground (rshunt), without which the extracted node_load1 found
+no operating point at ss or ff without the gmin fallback (review case N4);
+the shunts move the differential Rout of node_load1 at tt by 0.007 %.
 
 The loop is broken at a port that both senses and drives, so the cell is a
 one-port in common mode and the voltage-injected ratio is its exact return
@@ -176,8 +200,11 @@ final value over the first.
 
 The figures below were made by `coast-sizer bench node_load1 --jobs 1
 --figures doc/figures` and the same command for node_load2, on the
-schematic netlists with the schematic capacitor arrays of the working tree
-at 09:00 UTC on 2026-12-23.
+schematic netlists with the schematic capacitor arrays, at commit 202687a
+(the decks with the 1 TΩ node shunts) at 16:25 UTC on 2026-12-23. The runs
+at 09:00 UTC, before the output-resistance deck and the differential DC hold
+were added, and at 15:10 UTC, before the shunts, gave the same figures to
+the digits shown.
 
 | Figure, node_load1 | tt | ss | ff | Limit |
 |---|---|---|---|---|
@@ -219,29 +246,29 @@ corners are `doc/figures/node_load1_loop_a1.png`, `node_load1_loop_b1.png`,
 `node_load2_loop_a2.png` and `node_load2_loop_b2.png`, and the steps at both
 ends of the capacitance are `node_load1_step.png` and `node_load2_step.png`.
 
-The benches were not completed on the extracted netlists with the final
-decks. An earlier run of `coast-sizer bench node_load1 --netlist
-build/extracted/node_load1.spice --view extracted --jobs 2`, with the
-extracted capacitor arrays and without the RDC resistor and the gmin option,
-gave a least phase margin of 55.7°, 58.2° and 53.9° and a least UGF of 3.15,
-2.58 and 3.76 MHz at tt, ss and ff, and a differential Rout of 29.7 MΩ at tt,
-a third below the schematic's 44.6 MΩ. A DC check with ±10 mV at the ports
-gives the same 29.7 MΩ, so the drop is in the extracted cell and not in the
-measurement. Its cause is not found yet.
+The extracted cells were run with their extracted capacitor arrays by
+`coast-sizer bench NAME --jobs 1 --netlist build/extracted/NAME.spice
+--view extracted`, on the layout with the split gate and supply buses
+(section 5), between 16:03 and 16:30 UTC on 2026-12-23. These runs used the
+decks before the 1 TΩ node shunts were added; they converged at every
+corner without them, and the shunts move Rout by 0.007 %. The tests run the
+extracted cells with the schematic arrays, with the shunts.
 
-The extracted node_load2 with the extracted arrays was run with the final
-decks by `coast-sizer bench node_load2 --jobs 1 --netlist
-build/extracted/node_load2.spice --view extracted` at 11:50 UTC on
-2026-12-23. It gives the figures below.
+| Figure, extracted | node_load1 tt | ss | ff | node_load2 tt | ss | ff | Limit |
+|---|---|---|---|---|---|---|---|
+| Least phase margin (°) | 55.8 | 58.2 | 54.0 | 50.4 | 53.8 | 47.6 | at least 45 |
+| Least UGF (MHz) | 3.14 | 2.57 | 3.75 | 1.37 | 1.11 | 1.64 | above 5 (miss) |
+| Longest step settling (ns) | 134 | 178 | 106 | 318 | 418 | 246 | below 1000 |
+| Largest ringing | 0.15 | 0.12 | 0.17 | 0.18 | 0.14 | 0.21 | below 0.3 |
+| Output common mode (V) | 1.445 | 1.443 | 1.446 | 1.446 | 1.445 | 1.447 | 1.40 to 1.50 |
+| Saturation margin VSD − VDSsat (V) | 0.581 | 0.370 | 0.806 | 0.640 | 0.443 | 0.850 | above 0 |
+| Differential Rout (MΩ) | 44.7 | 31.1 | 60.1 | 106.0 | 74.9 | 149.4 | sizer's within 20 % (miss at tt, ss) |
+| Current sigma of one source (%) | 0.118 | | | 0.112 | | | sizer's 0.125 and 0.108 within 25 % |
 
-| Figure, node_load2 extracted | tt | ss | ff | Limit |
-|---|---|---|---|---|
-| Least phase margin, B2 code 0 (°) | 50.5 | 53.9 | 47.7 | at least 45 |
-| Least UGF, A2 code 31 (MHz) | 1.37 | 1.11 | 1.64 | above 5 (miss) |
-| Output common mode (V) | 1.446 | 1.445 | 1.447 | 1.40 to 1.50 |
-| Saturation margin VSD − VDSsat (V) | 0.639 | 0.442 | 0.849 | above 0 |
-| Differential Rout (MΩ) | 62.4 | 53.5 | 68.4 | sizer's 139, 133, 152 within 20 % (miss) |
-| Current sigma of one source (%) | 0.112 | | | sizer's 0.108 within 25 % |
+The least phase margin lies at code 0 of the smaller array and the least
+UGF at code 31 of the larger, as on the schematic. The extracted Rout is
+within 0.7 % of the schematic's at every corner; with one gate bus it was
+29.7 MΩ for node_load1 and 62.4 MΩ for node_load2 at tt.
 
 ## 7 Operating Range
 
@@ -255,11 +282,12 @@ case V4). The output common mode stays within 5 mV of VCM at every corner.
 - The unity-gain frequency at code 31 of the larger array misses 5 MHz at
   every corner, by about 1.6 times for node_load1 and 3.5 times for
   node_load2. The gate line of the sizer's loads limits the second pole
-  (section 4), so more loop gain would cost the phase margin at code 0. A
-  loop that reaches 5 MHz at code 31 needs either a smaller common-mode
-  capacitance swing in the arrays, a CMFB that drives the node through its
-  own faster devices instead of the load gates, or a lower bandwidth
-  requirement.
+  (section 4), so more loop gain would cost the phase margin at code 0.
+  Four attempts (section 9) show that only loads of a shorter channel, which
+  the sizer owns, or a CMFB that drives the node through its own faster
+  devices would reach it. The loop was run at zero differential level. In
+  the deck of the review of the cell split, ±100 mV at the sense gates took
+  A1 code 31 at ss from 4.82 to 3.43 MHz (review case P1).
 - The differential output resistance is 25 % (tt) and 43 % (ss) below the
   sizer's 2/gds for both cells. The sizer's gds comes from the λ of its
   nth-power fit, which underestimates the kit's output conductance at these
@@ -267,6 +295,47 @@ case V4). The output common mode stays within 5 mV of VCM at every corner.
 - node_load2 keeps 46.4° at ff, B2 code 0, which leaves little room for
   extra capacitance on the gate line.
 - The crossings of `benches/crossings.toml` were not run.
-- The extracted cell's differential Rout is a third below the schematic's,
-  and the extracted node_load1 carries 8.6 nA of differential current with
-  both ports at 1.45 V. Neither is explained yet.
+- The load current with both ports at VCM differs by 2.4 nA (node_load1) and
+  0.3 nA (node_load2) between the sides of the extracted cells at tt
+  (section 5). No test holds this figure.
+
+## 9 Attempts at the Loop Bandwidth
+
+The unity-gain frequency at code 31 was attempted beyond the sized cells
+four times. Each attempt is a clone of commit 71c07a3 in which the share
+`STEER` of `coast_sizer/cells/node_load.py` and, where the table gives
+them, the load sizes of `filter.node_loads` in `design/lpf.json` were
+changed, the netlist was written by `coast-sizer netlist --cell CELL` and
+the schematic was run by `coast-sizer bench CELL --jobs 1` at tt, ss and ff
+on 2026-12-23. No attempt is in the committed cells, because the load sizes
+are the sizer's.
+
+| Cell and change | Least PM (°), tt, ss, ff | Least UGF (MHz), tt, ss, ff | Rout at tt (MΩ) | Source sigma at tt (%) |
+|---|---|---|---|---|
+| node_load1 as sized, a = 0 | 53.5, 56.3, 51.4 | 3.27, 2.67, 3.91 | 44.6 | 0.135 |
+| 1: node_load1, a = 0.3 | 34.7, 38.0, 32.2 (miss) | 5.42, 4.44 (miss), 6.43 | 44.6 | 0.135 |
+| 2: node_load1, a = 0.4, loads 40.5/1 µm | 55.0, 58.1, 52.6 | 7.19, 5.80, 8.66 | 21.8 | 0.206 (miss) |
+| node_load2 as sized, a = 0.4 | 49.5, 53.2, 46.4 | 1.41, 1.14, 1.69 | 105.7 | 0.118 |
+| 3: node_load2, a = 0.8, loads 8/1 µm | 65.7, 68.9, 63.2 | 4.45, 3.51, 5.44 (miss at tt, ss) | 31.9 | 0.478 (miss) |
+| 4: node_load2, a = 0.8, loads 16/2 µm | 48.9, 53.4, 45.4 | 4.35, 3.44, 5.31 (miss at tt, ss) | 61.8 | 0.266 (miss) |
+
+The loads of attempts 2 to 4 keep the sized W/L, so they carry the same
+current at nearly the same gate voltage, and the replica follows them in
+every attempt. The misses of Rout and sigma are against the sizer's figures
+for the sized loads.
+
+The attempts follow the hand calculation of section 4. The loop
+transconductance is Gcm = (1 + a)·gm·g_L/g_G, with g_L the degenerated
+transconductance of one load and g_G that of the gate line, and the second
+pole is g_G/C_G, with C_G at least the two load gates. Their product,
+(1 + a)·gm·g_L/C_G, does not depend on the replica. Steering alone buys
+bandwidth at code 31 with phase margin at code 0 (attempt 1). Loads with a
+shorter channel raise g_L/C_G about four times and meet the loop at every
+corner (attempt 2), but halve the differential resistance and raise the
+source sigma 1.5 times, which moves the load term of the offset budget.
+node_load2 also meets the current bound of section 4: 5 MHz at 24.1 pF needs
+760 µS, more than twice its 11.75 µA per side at gm/I = 1/(n·VT), so even
+its short loads with a = 0.8 miss at tt and ss (attempts 3 and 4), and at
+2 µm the phase margin at ff is down to 45.4°. The bandwidth at
+code 31 is therefore a constraint of the sizing, on the loads' channel
+length and current against their offset, and not of this cell.
