@@ -134,6 +134,7 @@ sample count or a fault is added. The table below holds the measured runs.
 | `HOME=<empty folder> taskset -c 0,1 .ci/run` on a clean clone of commit ab825d3 | as above, with the sizing (both damping choices from three seeds, 31 668 model evaluations), gm_cell at N = 56 and gm_int at N = 55 with the layout test cells at N = 41 and 117, the gm_cell benches at N = 56, pytest (324 tests) and `signoff run` comparing 12 generated files | 230 s |
 | `HOME=<empty folder> taskset -c 0,1 .ci/run` on a clean clone of commit f80721c | as above, with node_load1, node_load2, the four capacitor arrays and the bias cell built, signed off with wire resistance and benched at tt, ss and ff on both netlists (pytest 478 passed, 42 expected misses, 11 unexpected passes of the extracted node_load tests), `signoff run` over 14 cells and 19 generated files | 15 min 18 s |
 | `HOME=<empty folder> taskset -c 0,1 .ci/run` on a clean clone of commit 71c07a3 | as above, with the extracted node_load tests split into their measured misses (pytest 489 passed, 42 expected misses, no unexpected pass) | 18 min 13 s |
+| `HOME=<empty folder> taskset -c 0,1 .ci/run` on a clean clone of commit d0deb3e | as above, with the node loads' split gate and supply buses and the 1 TΩ node shunts, so the extracted node_load1 converges and the extracted Rout follows the schematic (pytest 504 passed, 29 expected misses, no unexpected pass) | 16 min 33 s |
 
 The block's mismatch bench is not built yet. Its time is projected with
 `make proxy` (`coast-sizer proxy`), which builds two channels of the sized
