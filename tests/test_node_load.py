@@ -249,10 +249,10 @@ ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ("tt", "ss", "ff")
 RESULTS = {}
 
-UGF_MISS = {"node_load1": "miss: least UGF 2.7 (ss) to 3.9 MHz (ff) at b1 code 31, 5 MHz asked",
-            "node_load2": "miss: least UGF 1.1 (ss) to 1.7 MHz (ff) at a2 code 31, 5 MHz asked"}
-ROUT_MISS = {"node_load1": "miss: Rout 44.6 MOhm at tt and 31.1 at ss against the sizer's 59.5 and 54.7",
-             "node_load2": "miss: Rout 106 MOhm at tt and 74.7 at ss against the sizer's 139 and 133"}
+UGF_MISS = {"node_load1": "miss: least UGF 2.6 (ss) to 3.9 MHz (ff) at b1 code 31 on both netlists, 5 MHz asked",
+            "node_load2": "miss: least UGF 1.1 (ss) to 1.7 MHz (ff) at a2 code 31 on both netlists, 5 MHz asked"}
+ROUT_MISS = {"node_load1": "miss: Rout 44.6 MOhm at tt and 31.1 at ss on both netlists, sizer's 59.5 and 54.7",
+             "node_load2": "miss: Rout 106 MOhm at tt and 74.7 at ss on both netlists, sizer's 139 and 133"}
 
 
 def _netlist(name, view):
@@ -285,17 +285,16 @@ def _check(checks, start):
     return found[0]
 
 
-def _cases(marks=lambda name, view, corner: ()):
-    return [pytest.param(name, view, corner, id=f"{name}-{view}-{corner}",
-                         marks=list(marks(name, view, corner)))
+def _cases(marks=lambda name, corner: ()):
+    return [pytest.param(name, view, corner, id=f"{name}-{view}-{corner}", marks=list(marks(name, corner)))
             for name in NAMES for view in ("schematic", "extracted") for corner in CORNERS]
 
 
-def _ugf_marks(name, view, corner):
+def _ugf_marks(name, corner):
     return [pytest.mark.xfail(reason=UGF_MISS[name], strict=True)]
 
 
-def _rout_marks(name, view, corner):
+def _rout_marks(name, corner):
     return [pytest.mark.xfail(reason=ROUT_MISS[name], strict=True)] if corner in ("tt", "ss") else []
 
 

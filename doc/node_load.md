@@ -283,9 +283,9 @@ case V4). The output common mode stays within 5 mV of VCM at every corner.
   every corner, by about 1.6 times for node_load1 and 3.5 times for
   node_load2. The gate line of the sizer's loads limits the second pole
   (section 4), so more loop gain would cost the phase margin at code 0.
-  Four attempts (section 9) show that only loads of a shorter channel, which
-  the sizer owns, or a CMFB that drives the node through its own faster
-  devices would reach it. The loop was run at zero differential level. In
+  Of four attempts (section 9), only loads of a shorter channel, which the
+  sizer owns, reached it. A CMFB that drives the node through its own faster
+  devices was not tried. The loop was run at zero differential level. In
   the deck of the review of the cell split, ±100 mV at the sense gates took
   A1 code 31 at ss from 4.82 to 3.43 MHz (review case P1).
 - The differential output resistance is 25 % (tt) and 43 % (ss) below the
