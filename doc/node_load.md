@@ -288,8 +288,8 @@ case V4). The output common mode stays within 5 mV of VCM at every corner.
   devices was not tried. The loop was run at zero differential level. In
   the deck of the review of the cell split, ±100 mV at the sense gates took
   A1 code 31 at ss from 4.82 to 3.43 MHz (review case P1).
-- The differential output resistance is 25 % (tt) and 43 % (ss) below the
-  sizer's 2/gds for both cells. The sizer's gds comes from the λ of its
+- The differential output resistance is 24 to 25 % (tt) and 43 to 44 % (ss)
+  below the sizer's 2/gds for both cells, on both netlists. The sizer's gds comes from the λ of its
   nth-power fit, which underestimates the kit's output conductance at these
   VSD, so the sizer overstates the integrator gain G·Rout.
 - node_load2 keeps 46.4° at ff, B2 code 0, which leaves little room for
