@@ -11,7 +11,8 @@ ROLES        := gm_cell gm_int
 LOADS        := node_load1 node_load2
 ARRAYS       := cap_array_a1 cap_array_a2 cap_array_b1 cap_array_b2
 NODE_CELLS   := bias $(ARRAYS) $(LOADS)
-NETLISTS     := $(ROLES:%=build/cells/%.spice) $(SIZES:%=build/cells/gm_cell_n%.spice) $(NODE_CELLS:%=build/cells/%.spice)
+BLOCK        := lpf_channel lpf_iq
+NETLISTS     := $(ROLES:%=build/cells/%.spice) $(SIZES:%=build/cells/gm_cell_n%.spice) $(NODE_CELLS:%=build/cells/%.spice) $(BLOCK:%=build/cells/%.spice)
 LAYOUTS      := $(ROLES:%=build/gds/%.gds) $(SIZES:%=build/gds/gm_cell_n%.gds) $(NODE_CELLS:%=build/gds/%.gds)
 EXTRACTED    := gm_cell $(NODE_CELLS)
 KLAYOUT_RUN  := KLAYOUT_PATH=$(KIT_KLAYOUT) KLAYOUT_PYTHONPATH=$(CURDIR) klayout -zz
@@ -51,7 +52,7 @@ build/cells/gm_cell.spice build/cells/gm_int.spice: build/cells/%.spice: $(SOURC
 build/cells/gm_cell_n%.spice: $(SOURCES)
 	$(PYTHON) -m coast_sizer.cli netlist --n $* --name gm_cell_n$* --out $@
 
-$(LOADS:%=build/cells/%.spice) $(ARRAYS:%=build/cells/%.spice) build/cells/bias.spice: build/cells/%.spice: $(SOURCES)
+$(LOADS:%=build/cells/%.spice) $(ARRAYS:%=build/cells/%.spice) $(BLOCK:%=build/cells/%.spice) build/cells/bias.spice: build/cells/%.spice: $(SOURCES)
 	$(PYTHON) -m coast_sizer.cli netlist --cell $* --out $@
 
 # ------------------------------------------------------------------------------

@@ -9,6 +9,7 @@ from pathlib import Path
 
 from coast_sizer import cellbench, cells, kit, proxy, spice
 from coast_sizer import design as design_file
+from coast_sizer.cells import lpf_bench, lpf_datasheet, lpf_shares
 from coast_sizer.filter import cell, emit, problem, sizing
 from coast_sizer.models import fit, flicker, mismatch, report
 
@@ -113,6 +114,41 @@ def _proxy(args):
     return 0
 
 
+def _block_corners(args):
+    design = design_file.load(args.design)
+    path = lpf_bench.write(design, args.out, cells=args.cells, limits=args.corners_file,
+                           folder=args.runs, workers=args.jobs)
+    print(f"wrote {path}")
+    return 0
+
+
+def _shares(args):
+    start = time.perf_counter()
+    samples = lpf_shares.find_samples(args.runs)
+    print(f"corners with samples in {args.runs}: {', '.join(samples)}")
+    for corner, found in samples.items():
+        sample, channel, offset = lpf_shares.worst(found)
+        print(f"{corner}: worst of {len(found)} samples is {sample.name}, {offset:.6f} mV in {channel.upper()}")
+    studies = lpf_shares.run(samples, args.out, lpf_shares.spiceinit_of(args.runs), workers=args.jobs)
+    data = lpf_shares.summary(studies, args.runs, "coast-sizer " + shlex.join(args.argv))
+    for corner in data["corners"]:
+        print(f"{corner['corner']}: rerun on the rewritten models gives {corner['rerun_offset_mv']:.6f} mV "
+              f"against signoff's {corner['offset_mv']:.6f} mV; the shares sum to {100 * corner['share_sum']:.1f} %")
+    table, data_path = lpf_shares.write(data, args.table, args.json)
+    print(f"{sum(len(study.groups) + 1 for study in studies)} ngspice runs in {time.perf_counter() - start:.0f} s")
+    print(f"wrote {table} and {data_path}")
+    return 0
+
+
+def _datasheet(args):
+    design = design_file.load(args.design)
+    paths = lpf_datasheet.write(design, args.runs, args.shares, args.out, args.figures, args.made_by,
+                                "coast-sizer " + shlex.join(args.argv))
+    for path in paths:
+        print(f"wrote {path}")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="coast-sizer")
     parser.add_argument("--design", default="design/lpf.json")
@@ -171,12 +207,38 @@ def main(argv=None):
     timing.add_argument("--out", default="build/proxy")
     timing.set_defaults(run=_proxy)
 
+    block = commands.add_parser("corners", help="write the block benches' trim codes and nodesets")
+    block.add_argument("--out", default="benches/lpf_corners.inc")
+    block.add_argument("--cells", default="cells", help="folder of the cell netlists")
+    block.add_argument("--corners-file", default=str(kit.LIMITS))
+    block.add_argument("--runs", default="build/corners", help="folder of the ngspice runs")
+    block.add_argument("--jobs", type=int, default=2)
+    block.set_defaults(run=_block_corners)
+
+    shares = commands.add_parser("shares", help="offset share of each device group at the worst mismatch samples")
+    shares.add_argument("--runs", default="build/signoff/lpf/spec/mc", help="folder of signoff's mc samples")
+    shares.add_argument("--out", default="build/shares", help="folder of the reruns and the model copy")
+    shares.add_argument("--jobs", type=int, default=2)
+    shares.add_argument("--table", default="build/shares/shares.md")
+    shares.add_argument("--json", default="build/shares/shares.json")
+    shares.set_defaults(run=_shares)
+
+    sheet = commands.add_parser("datasheet", help="write the lpf_iq datasheet from a sign-off run")
+    sheet.add_argument("--runs", default="build/signoff/lpf", help="signoff's build folder of the run")
+    sheet.add_argument("--shares", default="build/shares/shares.json", help="offset shares, if the study was run")
+    sheet.add_argument("--out", default="doc/lpf_iq.md")
+    sheet.add_argument("--figures", default="doc/figures")
+    sheet.add_argument("--run", dest="made_by", required=True,
+                       help="the run that made the data, printed under each figure and table")
+    sheet.set_defaults(run=_datasheet)
+
     args = parser.parse_args(argv)
     args.argv = list(sys.argv[1:] if argv is None else argv)
     try:
         return args.run(args) or 0
     except (design_file.DesignError, cellbench.BenchError, spice.SimulationError, fit.FitError,
-            flicker.FlickerError, problem.SizingError, proxy.ProxyError) as error:
+            flicker.FlickerError, problem.SizingError, proxy.ProxyError, lpf_shares.SharesError,
+            lpf_datasheet.DatasheetError) as error:
         print(f"coast-sizer: {error}", file=sys.stderr)
         return 2
 

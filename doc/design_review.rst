@@ -13,7 +13,9 @@ then run here where their block exists. The findings R10 to R14 come from a
 review of the sizing steps, and the cases S1 to S4 were found while
 building the sizer. A review of the sizing changes gave V1 to V5. The cases N1 to N5 were found while building the node
 cells, and P1 to P5 come from a review of the cell split by one reviewer
-who had no part in it. Each finding is kept below with its
+who had no part in it. D1 to D5 come from the review of the block steps, and
+the cases B1 to B5 were found while the block's benches were brought to
+converge. Each finding is kept below with its
 failing case, its severity, the fix or the reason for none, and the test or
 run that covers it. A finding whose part is not built yet names the step of
 the plan that will carry its test.
@@ -679,3 +681,142 @@ the common-mode capacitance swing of 2.1 times, the supply current and the
 kit's rule on devices under MIM. The bias cell, its start-up, the layouts,
 the extraction, coupling through the shared bias lines, PSRR, HD3, area,
 large signals and the whole filter were not checked.
+
+9 Review of the block steps
+===========================
+
+One reviewer who had no part in the plan read the requirements and the
+revised plan for the block steps (the feedback as a sized part, the trim
+step, the read-back of the built cells, the proof's comparisons, the sample
+cost and the split of the block step) and found the five faults below by
+hand arithmetic. The table below holds them with the issue that carries
+each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - A common-mode driver fast enough for 5 MHz at node A2 and code 31
+       (about 760 µS a side into 24 pF) adds its own mismatch as a
+       differential current, about ΔI/41 µS at the input: an npn13G2 pair
+       of N = 56 adds about 9 mV at 27 °C and 10.7 mV at 85 °C against the
+       2 mV row.
+     - high
+     - Every device that carries DC current into a node is a term of the
+       offset sum. Bandwidth is bought through the loads or a path without
+       DC current, and 5 MHz stays the target, printed with the best
+       figure where the offset row rules it out.
+     - The block's mc bench (``signoff/lpf.toml``, bench ``mc``, 50
+       samples at tt, ss and ff) holds the offset rows on the drawn
+       feedback. The sized feedback and its offset term come with the
+       read-back of the built cells (issue 14).
+   * - D2
+     - An npn13G2 in the feedback with its emitters at VSS sees the node
+       voltage as VCE, 1.50 V plus 50 mV of swing at the top of the
+       common-mode window, over the 1.5 V row; lifting the emitters by
+       0.35 V divides its gm by about 12.
+     - medium
+     - An npn13G2 in the feedback is allowed only with its VCE at or below
+       1.2 V without degeneration, and is then a term of the vce bench and
+       the sizer's VCE bound.
+     - The block's vce bench takes every npn13G2 of the netlist that it
+       runs, bias cell included, from the run's own cells, so a new HBT of
+       the feedback is judged without a change to the bench. The sizer's
+       bound comes with issue 14.
+   * - D3
+     - signoff empties its build folder at the start of a run and writes
+       the report after its faults, so a proof run as a fault's command
+       finds no report of its own run.
+     - high
+     - The full proof is a step of ``.ci/run`` after ``signoff run``; the
+       fault runs a short form that simulates the corner pick alone.
+     - Not built: the proof (issue 15).
+   * - D4
+     - At ff's code 28 a step is 1.28 % of the capacitance, so a sizer 2 %
+       off passes the 3 % corner bar while its code lands two steps from
+       the search's.
+     - medium
+     - Both pick the code nearest 1 MHz, and the codes must lie within the
+       steps that the 3 % bar spans plus one.
+     - The ac bench picks the code nearest 1 MHz: 14, 2 and 29 at tt, ss
+       and ff on the schematic against the design file's 13, 2 and 28.
+       The comparison's test comes with the proof (issue 15).
+   * - D5
+     - The proof holds the supply current within 10 %, but until the built
+       cells are read back the sizer predicts 0.26 mA a channel against the
+       0.63 mA that the block's op bench measures at tt.
+     - low
+     - The read-back and the sized feedback come before the proof.
+     - The order of issues 14 and 15; the README's two-core time table.
+
+10 Cases found while building the block
+=======================================
+
+The cases below were found while the block's benches were brought to
+converge, each measured on the block or a piece of it with the kit's
+models.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - An npn13G2 with every terminal at one potential (the shorted
+       dummies of gm_cell, gm_int and the bias core, 113 instances of
+       subcircuit and 599 in the block) gives ngspice no operating point by
+       Newton iteration: alone, beside a resistor, it fails with Sparse and
+       KLU, with gmin at 1e-9 and with 20 000 iterations, and converges
+       only through gmin stepping. With the dummies the block reaches its
+       operating point from a complete nodeset only through stepping.
+     - high
+     - The schematics leave the shorted dummies out. They stay in every
+       layout, and LVS drops shorted dummies on both sides (``signoff run
+       --only lvs`` passed on all 14 drawn cells after the change).
+     - Every block bench runs with stepping forbidden. The extracted
+       netlists will carry the dummies again (issue 16).
+   * - B2
+     - With the HBTs' self-heating on, Newton iteration from the exact
+       operating point circles without converging: the outputs move by
+       0.26 mV and the thermal nets by 3 µK between iterations for 1000
+       iterations. The rise at the bias point is about 1.6 mK.
+     - high
+     - Every npn13G2 of the schematics has selft=0. A rise of 1.6 mK moves
+       VBE by about 3 µV.
+     - The block benches; LVS passes with the parameter.
+   * - B3
+     - Newton iteration from scratch diverges to NaN on the block, and a
+       nodeset on every net costs a search of the whole node list per net
+       and iteration (800 ms an iteration with 4400 nodesets).
+     - high
+     - ``coast-sizer corners`` writes the nodesets of 106 nets at each
+       corner from a supply ramp and a Newton run, and each bench forbids
+       gmin, source and transient stepping with ``optran 1 0 0 0 0 0``;
+       the op then takes 14 to 16 iterations.
+     - The stepping count of every block bench (``stepping``), and the
+       mismatch runs of the mc and psrr benches at every corner.
+   * - B4
+     - At ff the Sparse solver's pivot threshold refuses the small
+       conductances of the cold block, and the reordering fills 268 042
+       entries against 14 919 at tt: 13 s for one operating point.
+     - medium
+     - ``pivtol=1e-15`` in the ``[spice]`` options: 15 474 entries, the same
+       operating point (supply current equal to ten digits) in 2.8 s.
+     - The sample cost in the README's table.
+   * - B5
+     - KLU refuses a nodeset on a net joined only by rppd terminals, and
+       from the nodesets of B3 it does not converge in 100 iterations at tt
+       or in 400 at ff, where Sparse takes 16 and 14.
+     - medium
+     - Sparse stays the solver; KLU is not set in ``[spice]``.
+     - The comparison in the README.

@@ -282,8 +282,9 @@ def side_source(wired, net, side):
 # ------------------------------------------------------------------------------
 # HBT array
 # ------------------------------------------------------------------------------
-hbt_names = {"Q": ["XQ1"], "A": named("XQ8"), "V": ["XQV"], "D": named("XQD")}
-counts = {kind: "".join(HBT_GRID).count(kind) for kind in "QAVD"}
+# The shorted dummies (D) are drawn here and left out of the schematic.
+hbt_names = {"Q": ["XQ1"], "A": named("XQ8"), "V": ["XQV"]}
+counts = {kind: "".join(HBT_GRID).count(kind) for kind in "QAV"}
 for kind, names in hbt_names.items():
     if len(names) != counts[kind]:
         raise RuntimeError(f"{netlist}: {len(names)} HBTs of kind {kind}, the array holds {counts[kind]}")

@@ -28,12 +28,18 @@ def _folder(tmp_path, case):
 # ------------------------------------------------------------------------------
 # HBT count of the deck
 # ------------------------------------------------------------------------------
-def _per_cell(n):
+def _drawn(n):
     return sum(floorplan.device_counts(floorplan.hbt_array(n)).values())
 
 
+def _per_cell(n):
+    """HBTs of a cell's schematic: the drawn array less its shorted dummies."""
+    counts = floorplan.device_counts(floorplan.hbt_array(n))
+    return counts["A"] + counts["B"]
+
+
 def test_one_row_pair_holds_four_n_and_eight():
-    assert [_per_cell(n) for n in (2, 4, 16)] == [16, 24, 72]
+    assert [_drawn(n) for n in (2, 4, 16)] == [16, 24, 72]
 
 
 @pytest.mark.parametrize("cells, channels, n, size", [
@@ -50,7 +56,7 @@ def test_deck_holds_the_block_hbt_count(small, cells, channels, n, size):
 
 def test_deck_counts_each_cell_at_its_own_size(small):
     text = _deck(small, 8, 2, roles={"damping": "gm_damp"})
-    assert proxy.hbt_count(text) == 2 * (6 * 24 + 2 * 16)
+    assert proxy.hbt_count(text) == 2 * (6 * _per_cell(4) + 2 * _per_cell(2))
 
 
 def test_roles_come_from_the_design_file(tmp_path):
@@ -59,7 +65,7 @@ def test_roles_come_from_the_design_file(tmp_path):
     path = tmp_path / "lpf.json"
     path.write_text(json.dumps(data))
     text = "\n".join(proxy.deck_lines(design.load(path), 6, 2))
-    assert proxy.hbt_count(text) == 2 * (4 * 24 + 2 * 16)
+    assert proxy.hbt_count(text) == 2 * (4 * _per_cell(4) + 2 * _per_cell(2))
 
 
 def test_cell_count_outside_both_topologies_fails(small):

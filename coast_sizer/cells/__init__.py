@@ -14,6 +14,8 @@ CELLS = {
     "cap_array_b1": "cap_array",
     "cap_array_b2": "cap_array",
     "bias":         "bias",
+    "lpf_channel":  "lpf",
+    "lpf_iq":       "lpf",
 }
 
 

@@ -9,6 +9,7 @@ from coast_sizer import spice
 from coast_sizer.cellbench import BenchError, Check, _cell_lines, _finite, below, highest, within
 from coast_sizer.design import DesignError
 from coast_sizer.filter import cell
+from coast_sizer.filter.emit import hbt_instance
 from coast_sizer.models import gummel, kitlib
 
 PORTS = "VBN VBI VBC VCM VDD VSS"
@@ -151,7 +152,7 @@ def lines(design, name="bias"):
     copies = chosen["replicas"]
     top_count, top_length = chosen["top_chain"]
     device = design.gm_cell
-    hbt = f"npn13G2 Nx={device.nx} le={_um(device.le_um)} we={_um(device.we_um)}"
+    hbt = hbt_instance(device)
     dummies = ARRAY_SIDE**2 - (AREA_RATIO + 1) - 1
 
     text = [
@@ -170,8 +171,8 @@ def lines(design, name="bias"):
         f"XQ1 S1 S1 VSS VSS {hbt}",
     ]
     text += [f"XQ8{k} C8 C8 VSS VSS {hbt}" for k in range(1, AREA_RATIO + 1)]
-    text += [f"XRP S8 C8 VSS rppd w={_um(UNIT_W_UM)} l={_um(unit)}", "", "* dummy ring"]
-    text += [f"XQD{k} VSS VSS VSS VSS {hbt}" for k in range(1, dummies + 1)]
+    text += [f"XRP S8 C8 VSS rppd w={_um(UNIT_W_UM)} l={_um(unit)}", "",
+             f"* dummy ring: {dummies} shorted npn13G2 in the layout only"]
 
     text += ["", "* tail references"]
     for port, copy in copies.items():

@@ -12,12 +12,22 @@ def _um(value):
     return f"{value:g}u"
 
 
+def hbt_instance(device):
+    """One npn13G2 instance of the schematics, with self-heating switched off.
+
+    The kit's model with self-heating on leaves Newton iteration of the whole
+    block circling without convergence; the rise at the cells' bias points is
+    about 2 mK (architecture section 13), below a 5 uV change of VBE.
+    """
+    return f"npn13G2 Nx={device.nx} le={_um(device.le_um)} we={_um(device.we_um)} selft=0"
+
+
 def gm_cell_lines(design, n=None, name="gm_cell", cell_name="gm_cell"):
     cell = design.cell(cell_name)
     n = cell.n if n is None else n
     rows = floorplan.hbt_array(n)
     counts = floorplan.device_counts(rows)
-    hbt = f"npn13G2 Nx={cell.nx} le={_um(cell.le_um)} we={_um(cell.we_um)}"
+    hbt = hbt_instance(cell)
 
     lines = [
         f"* {name}.spice  npn13G2 transconductor, N = {n}",
@@ -30,8 +40,7 @@ def gm_cell_lines(design, n=None, name="gm_cell", cell_name="gm_cell"):
     lines += [f"XQA{k} OUTP INP EP VSS {hbt}" for k in range(1, counts["A"] + 1)]
     lines += [f"XQB{k} OUTN INN EN VSS {hbt}" for k in range(1, counts["B"] + 1)]
 
-    lines += ["", "* dummy ring"]
-    lines += [f"XQD{k} VSS VSS VSS VSS {hbt}" for k in range(1, counts["D"] + 1)]
+    lines += ["", f"* dummy ring: {counts['D']} shorted npn13G2 in the layout only"]
 
     lines += [
         "",

@@ -93,11 +93,18 @@ are written again with
     OMP_NUM_THREADS=1 .venv/bin/coast-sizer size
     .venv/bin/coast-sizer netlist --cell gm_cell --out cells/gm_cell.spice
     .venv/bin/coast-sizer netlist --cell gm_int --out cells/gm_int.spice
-    for cell in node_load1 node_load2 cap_array_a1 cap_array_a2 cap_array_b1 cap_array_b2 bias; do
+    for cell in node_load1 node_load2 cap_array_a1 cap_array_a2 cap_array_b1 cap_array_b2 bias lpf_channel lpf_iq; do
         .venv/bin/coast-sizer netlist --cell $cell --out cells/$cell.spice
     done
+    .venv/bin/coast-sizer corners --jobs 2
 
-and committed with the change. The bias netlist also follows the common-mode
+and committed with the change. The last command writes
+`benches/lpf_corners.inc`, the block benches' corner file: the design file's
+trim code for each corner and the nodesets of the block's operating point at
+each corner, from a supply ramp and a Newton run on the committed cells (about
+a minute on three cores). Sign-off does not remake it, because its values are
+starting guesses and not a view of the design; a stale file shows as block
+runs that fail to converge. The bias netlist also follows the common-mode
 feedback tail of `coast_sizer/cells/node_load.py`, so it is written again
 after a change there.
 
@@ -136,16 +143,37 @@ sample count or a fault is added. The table below holds the measured runs.
 | `HOME=<empty folder> taskset -c 0,1 .ci/run` on a clean clone of commit 71c07a3 | as above, with the extracted node_load tests split into their measured misses (pytest 489 passed, 42 expected misses, no unexpected pass) | 18 min 13 s |
 | `HOME=<empty folder> taskset -c 0,1 .ci/run` on a clean clone of commit d0deb3e | as above, with the node loads' split gate and supply buses and the 1 TΩ node shunts, so the extracted node_load1 converges and the extracted Rout follows the schematic (pytest 504 passed, 29 expected misses, no unexpected pass) | 16 min 33 s |
 
-The block's mismatch bench is not built yet. Its time is projected with
-`make proxy` (`coast-sizer proxy`), which builds two channels of the sized
-cells with resistor loads and times one .op and one .ac with the mismatch
-libraries, as one sample will be run. The table below holds the projection.
+The block's benches reach every operating point by Newton iteration alone
+(`optran 1 0 0 0 0 0` in each deck), from the nodesets of
+`benches/lpf_corners.inc`, and each prints `stepping`, the count of its
+operating points that fell back to gmin, source or transient stepping. In
+the run of `signoff run signoff/lpf.toml --only spec -j 4` at the commit
+that added the benches, every run of every bench converged, 150 mc and 150
+psrr samples among them, and every `stepping` figure was 0. The table below
+holds the cost of one sample, timed on one core with `taskset -c 7 ngspice
+-b run.sp` in sample 7's folder of that run, with four other cores busy.
+
+| Bench | tt | ss | ff |
+|---|---|---|---|
+| mc (one .op, one .ac of three points) | 5.85 s | 5.58 s | 5.46 s |
+| psrr (two .ac of one point) | 6.04 s | 5.32 s | 5.22 s |
+
+About 3 s of each sample is the reading and expansion of the netlist. The
+solver is Sparse 1.3 with `pivtol=1e-15` (review case B4). KLU was compared
+with it once on the block, on the op bench's deck at tt and at ff from the
+same nodesets: KLU did not converge in 100 iterations at tt or in 400 at ff,
+where Sparse took 16 and 14 with the same supply current to ten digits, and
+KLU refuses a nodeset on a net joined only by rppd terminals (review case
+B5). KLU is therefore not set in `[spice]`.
+
+The proxy below projected the sample cost before the block existed (`make
+proxy`, two channels of the sized cells with resistor loads, one .op and one
+.ac with the mismatch libraries).
 
 | Run | Proxy | Sample | 150 samples on two workers |
 |---|---|---|---|
 | `taskset -c 0,1 make proxy` at commit 12868c3 | 1920 HBTs (gm_cell N = 56, gm_int N = 55, 6 cells a channel) at tt and ss | 25.0 s with KLU, 75.2 s with Sparse 1.3 (the slower corner, ss) | 31 min with KLU, 94 min with Sparse 1.3 |
 
-With KLU the mismatch bench alone fits the limit, but the psrr samples would
-double it. Most of each sample is spent finding the operating point, and the
-block's benches must shorten that before both join CI (review cases S3 and
-S4 in `doc/design_review.rst`).
+The proxy let its operating points fall back to gmin stepping, and its
+cells still held the shorted dummies and the HBTs' self-heating, which the
+block's schematics now leave out (review cases B1 and B2).
