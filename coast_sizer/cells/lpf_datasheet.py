@@ -14,6 +14,8 @@ import numpy as np
 from coast_sizer import kit
 from coast_sizer.cells import lpf_bench
 
+OFFSET_ROW_MV = 2.0
+
 NUMBER          = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 SAMPLE          = re.compile(r"^(.+)_sample_(\d+)$")
 SIGMA           = re.compile(r"^\s*(\S+),\s*sigma of (\d+) samples\s*$")
@@ -586,7 +588,19 @@ def offset_lines(design, samples, figure, run):
                      f"{sigma(found, 'offset_q_mv'):.4g} | {_value(predicted(design, corner, 'offset_mv'))} | "
                      f"{sigma(found, 'iq_gain_db'):.4g} | {_value(predicted(design, corner, 'iq_gain_db'))} | "
                      f"{sigma(found, 'iq_phase_deg'):.4g} | {_value(predicted(design, corner, 'iq_phase_deg'))} |")
-    return lines + ["", _made(run), ""]
+    lines += ["", _made(run), ""]
+
+    worst = max(((sigma(found, name), corner, name) for corner, found in samples.items()
+                 for name in ("offset_i_mv", "offset_q_mv")), key=lambda entry: entry[0])
+    value, corner, name = worst
+    target = predicted(design, corner, "offset_mv")
+    ratio = f", {value / target:.2f} times the sizer's prediction there" if target else ""
+    lines += [f"The largest offset sigma is {value:.3g} mV, in the {name[7].upper()} channel at {corner}{ratio}. "
+              f"A sigma from {len(samples[corner])} samples has an upper 90 % bound of about 1.2 times its value, "
+              f"{1.2 * value:.3g} mV here, against the row's {OFFSET_ROW_MV:g} mV. The plan's hand budget for "
+              "damping by an rppd resistor (its section 7) gives 1.22 mV at 27 °C and 1.45 mV at 85 °C at its "
+              "own sizing point, and the sizer holds 1.6 mV at its worst corner for that bound.", ""]
+    return lines
 
 
 def shares_lines(shares, run):
@@ -603,8 +617,10 @@ def shares_lines(shares, run):
         for group in study["groups"]:
             lines.append(f"| {group['label']} | {group['devices']} | {group['without']:.4f} | "
                          f"{_percent(group['share'])} |")
+        largest = sorted(study["groups"], key=lambda group: group["share"], reverse=True)[:3]
+        named = ", ".join(f"{group['label']} ({_percent(group['share'])} %)" for group in largest)
         lines += ["", f"*Made by `{shares['command']}` on the samples of {run}.*", "",
-                  f"The shares sum to {_percent(study['sum'])} %."]
+                  f"The shares sum to {_percent(study['sum'])} %. The largest are {named}."]
         if study["ungrouped"]:
             lines.append(f"{len(study['ungrouped'])} devices are in no group.")
         lines.append("")

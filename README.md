@@ -108,6 +108,20 @@ runs that fail to converge. The bias netlist also follows the common-mode
 feedback tail of `coast_sizer/cells/node_load.py`, so it is written again
 after a change there.
 
+The block's benches are the `[[bench]]` entries of `signoff/lpf.toml`, run
+by `signoff run` or, while working, by `signoff sim signoff/lpf.toml BENCH
+--schematic`. After a full run, the offset share study and the datasheet
+`doc/lpf_iq.md` with its figures are made from that run's folder with
+
+    .venv/bin/coast-sizer shares --jobs 2
+    .venv/bin/coast-sizer datasheet --run "the run that made build/signoff/lpf"
+
+The share study reruns the worst mc sample of each corner with the mismatch
+of one device group off at a time, on a run-time copy of the kit's models in
+`build/shares/` whose mismatch calls always draw their random number, so that
+the other devices keep their draws; it first checks that the copy gives the
+sample's offset again within 1 µV.
+
 The benches of the node and bias cells run with `coast-sizer bench CELL`,
 on the committed schematic or, with `--netlist build/extracted/CELL.spice
 --view extracted`, on the netlist that `signoff extract` writes. Each run
