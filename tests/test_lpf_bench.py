@@ -516,3 +516,58 @@ def test_nodeset_nets_are_nets_of_the_block(sized):
 def test_unknown_block_fails(sized):
     with pytest.raises(DesignError, match="no block 'lpf_single'"):
         lpf.lines(sized, "lpf_single")
+
+
+# ------------------------------------------------------------------------------
+# Committed corner file and block decks
+# ------------------------------------------------------------------------------
+DECKS   = ("op", "ac", "noise", "mc", "psrr", "vce", "hd3")
+REUSERS = ("op", "noise", "mc", "psrr", "vce", "hd3")
+
+
+def _deck(name):
+    return (ROOT / "benches" / f"lpf_{name}.sp").read_text()
+
+
+def _control(text):
+    return text[text.index(".control"):text.index(".endc")]
+
+
+def test_committed_corner_file_holds_the_design_file_codes(sized, corners):
+    committed = (ROOT / "benches/lpf_corners.inc").read_text()
+    codes = {name: lpf_bench.trim_code(sized, name) for name in corners}
+    assert f".param trim_code = {lpf_bench.by_supply(codes, corners)}" in committed.splitlines()
+
+
+def test_committed_corner_file_sets_every_nodeset_net():
+    committed = (ROOT / "benches/lpf_corners.inc").read_text()
+    nets = re.findall(r"^\.nodeset v\(([^)]+)\)", committed, re.MULTILINE)
+    assert nets == lpf_bench.nodeset_nets()
+
+
+@pytest.mark.parametrize("name", DECKS)
+def test_every_deck_reads_the_corner_file_and_forbids_stepping(name):
+    text = _deck(name)
+    assert ".include benches/lpf_corners.inc" in text.splitlines()
+    control = _control(text).splitlines()
+    analyses = [k for k, line in enumerate(control) if re.match(r"\s*(op|ac|noise|tran)\b", line)]
+    assert analyses and control.index("optran 1 0 0 0 0 0") < analyses[0]
+
+
+@pytest.mark.parametrize("name", REUSERS)
+def test_benches_other_than_the_search_keep_the_corner_code(name):
+    control = _control(_deck(name))
+    assert "alterparam" not in control and "trim_code" not in control
+
+
+@pytest.mark.parametrize("name", REUSERS)
+def test_benches_other_than_the_search_refuse_a_supply_of_no_corner(name):
+    text = _deck(name)
+    assert "VCODE code 0 {trim_code}" in text
+    assert re.search(r"if \S*code_now < 0|if v\(code\) < 0", _control(text))
+
+
+@pytest.mark.parametrize("bit", range(lpf_bench.BITS))
+def test_every_deck_drives_each_trim_bit_from_the_code(bit):
+    for name in DECKS:
+        assert f"VT{bit}   t{bit} 0 {{vdd*trim_b{bit}}}" in _deck(name)

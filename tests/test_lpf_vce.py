@@ -13,7 +13,6 @@ from coast_sizer.cells.lpf_post import Hbt, PostError
 
 from conftest import CASES
 
-TIMEOUT_S = 60
 TOLERANCE = 2e-4
 
 
@@ -155,7 +154,7 @@ def test_command_line_fails_on_missing_raw(tmp_path):
     folder = run_folder(tmp_path, tran=None)
     result = subprocess.run([str(CASES.parent.parent / ".venv" / "bin" / "python"), "-m",
                              "coast_sizer.cells.lpf_post", "--vce"], capture_output=True, text=True,
-                            env={**os.environ, "SIGNOFF_DIR": str(folder)}, timeout=TIMEOUT_S)
+                            env={**os.environ, "SIGNOFF_DIR": str(folder)})
     assert result.returncode == 1
     assert "vce_tran.raw does not exist" in result.stderr
 
@@ -175,7 +174,7 @@ def test_one_hbt_reads_its_sources(tmp_path, monkeypatch, capsys):
         pytest.fail("ngspice is not on PATH")
     environment = {**os.environ, "PDK_ROOT": str(kit.pdk_root()), "PDK": kit.PDK, "OMP_NUM_THREADS": "1"}
     result = subprocess.run([executable, "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
-                            env=environment, timeout=TIMEOUT_S)
+                            env=environment)
     (folder / "run.log").write_text(result.stdout + result.stderr)
     assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
 

@@ -1,14 +1,9 @@
 # ==============================================================================
 # lpf_post.py  figures of the block benches' ngspice runs
 # ==============================================================================
-# signoff runs this after each run of a block bench, in the project's root,
-# with SIGNOFF_DIR set to the run's folder. It prints
-#   stepping = N   the count of the run's operating points that left Newton
-#                  iteration for gmin, source or transient stepping
-# and, with --fourier, the third harmonic of each channel from ngspice's
-# 'fourier' tables:
-#   hd3_i_dbc, hd3_q_dbc
-# A missing log, a missing table or an ngspice failure exits non-zero.
+# signoff runs this after each run of a block bench, with SIGNOFF_DIR set to
+# the run's folder. Every run prints 'stepping', the count of its operating
+# points that left Newton iteration.
 import argparse
 import functools
 import math
@@ -27,7 +22,8 @@ from coast_sizer.design import DesignError
 NUMBER  = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 TABLE   = re.compile(r"^Fourier analysis for (\S+):", re.MULTILINE)
 ROW     = re.compile(rf"^\s*(\d+)\s+({NUMBER})\s+({NUMBER})\s+({NUMBER})\s+({NUMBER})\s+({NUMBER})\s*$")
-FAILURE = re.compile(r"^\s*(?:error\b.*|.*\berror:.*|doAnalyses:.*|.*simulation\(s\) aborted.*)$", re.IGNORECASE | re.MULTILINE)
+FAILURE = re.compile(r"^\s*(?:error\b.*|.*\berror:.*|doAnalyses:.*|.*simulation\(s\) aborted.*)$",
+                     re.IGNORECASE | re.MULTILINE)
 
 
 class PostError(Exception):

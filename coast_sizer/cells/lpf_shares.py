@@ -26,7 +26,6 @@ SAMPLE       = re.compile(r"^(.+)_sample_(\d+)$")
 FIGURE       = re.compile(r"^\s*(offset_[iq]_mv)\s*=(.*)$", re.MULTILINE)
 SEED         = re.compile(r"^\s*\.options?\b.*\bseed\s*=\s*(\d+)", re.IGNORECASE | re.MULTILINE)
 TOLERANCE_MV = 0.001
-TIMEOUT_S    = 600
 
 
 class SharesError(Exception):
@@ -586,11 +585,8 @@ def rerun(job):
         raise SharesError("ngspice is not on PATH")
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     with open(folder / "run.log", "w") as log:
-        try:
-            code = subprocess.run([program, "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
-                                  env=environment, timeout=TIMEOUT_S).returncode
-        except subprocess.TimeoutExpired:
-            raise SharesError(f"ngspice ran past {TIMEOUT_S} s in {folder}") from None
+        code = subprocess.run([program, "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
+                              env=environment).returncode
     if code != 0:
         raise SharesError(f"ngspice exited with {code} in {folder}")
     return read_offsets(folder / "run.log")

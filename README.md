@@ -161,9 +161,10 @@ The block's benches reach every operating point by Newton iteration alone
 (`optran 1 0 0 0 0 0` in each deck), from the nodesets of
 `benches/lpf_corners.inc`, and each prints `stepping`, the count of its
 operating points that fell back to gmin, source or transient stepping. In
-the run of `signoff run signoff/lpf.toml --only spec -j 4` at the commit
-that added the benches, every run of every bench converged, 150 mc and 150
-psrr samples among them, and every `stepping` figure was 0. The table below
+the run of `signoff run signoff/lpf.toml --only spec -j 4` on the sources of
+commit f120d33, all 315 runs of the seven benches converged, 150 mc and 150
+psrr samples among them, and every `stepping` figure was 0 (read from each
+run's post.log). The table below
 holds the cost of one sample, timed on one core with `taskset -c 7 ngspice
 -b run.sp` in sample 7's folder of that run, with four other cores busy.
 
