@@ -156,6 +156,7 @@ sample count or a fault is added. The table below holds the measured runs.
 | `HOME=<empty folder> taskset -c 0,1 .ci/run` on a clean clone of commit f80721c | as above, with node_load1, node_load2, the four capacitor arrays and the bias cell built, signed off with wire resistance and benched at tt, ss and ff on both netlists (pytest 478 passed, 42 expected misses, 11 unexpected passes of the extracted node_load tests), `signoff run` over 14 cells and 19 generated files | 15 min 18 s |
 | `HOME=<empty folder> taskset -c 0,1 .ci/run` on a clean clone of commit 71c07a3 | as above, with the extracted node_load tests split into their measured misses (pytest 489 passed, 42 expected misses, no unexpected pass) | 18 min 13 s |
 | `HOME=<empty folder> taskset -c 0,1 .ci/run` on a clean clone of commit d0deb3e | as above, with the node loads' split gate and supply buses and the 1 TΩ node shunts, so the extracted node_load1 converges and the extracted Rout follows the schematic (pytest 504 passed, 29 expected misses, no unexpected pass) | 16 min 33 s |
+| `HOME=<empty folder> taskset -c 0,1 .ci/run` on a clean clone of commit c27647a | as above, with lpf_channel and lpf_iq generated on the schematic and the seven block benches at tt, ss and ff (315 runs, 150 mc and 150 psrr samples among them; `spec` 1183 s), pytest 694 passed, 29 expected misses, `signoff run` SIGNOFF OPEN with only pending rows failing | 32 min 28 s |
 
 The block's benches reach every operating point by Newton iteration alone
 (`optran 1 0 0 0 0 0` in each deck), from the nodesets of
