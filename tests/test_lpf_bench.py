@@ -11,14 +11,14 @@ from types import SimpleNamespace
 
 import pytest
 
-from coast_sizer import design, kit
+from coast_sizer import design, kit, spice
 from coast_sizer.cells import lpf, lpf_bench, lpf_post
 from coast_sizer.design import DesignError
 
 import ideal_deck
 from conftest import CASES, ROOT
 
-NUMBER  = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+NUMBER  = spice.NUMBER
 CHOICE  = re.compile(rf"abs\(vdd-({NUMBER})\) < ({NUMBER}) \? ({NUMBER}) : (.*)")
 CODES   = {"tt": 13, "ss": 2, "ff": 28}
 SOURCES = "signoff/lpf.limits.toml with the netlists of cells/"
@@ -261,20 +261,20 @@ NOTES = ("Note: Starting dynamic gmin stepping", "Note: Starting true gmin stepp
 
 
 def test_clean_log_has_no_fallback():
-    assert lpf_bench.fallbacks((CASES / "lpf_post_fourier.log").read_text()) == 0
+    assert lpf_post.fallbacks((CASES / "lpf_post_fourier_log.txt").read_text()) == 0
 
 
 @pytest.mark.parametrize("note", NOTES)
 def test_each_note_counts_once(note):
-    assert lpf_bench.fallbacks(f"Initial Transient Solution\n{note}\nNo. of Data Rows : 5008\n") == 1
+    assert lpf_post.fallbacks(f"Initial Transient Solution\n{note}\nNo. of Data Rows : 5008\n") == 1
 
 
 def test_two_notes_count_two():
-    assert lpf_bench.fallbacks(f"{NOTES[0]}\nWarning: Dynamic gmin stepping failed\n{NOTES[2]}\n") == 2
+    assert lpf_post.fallbacks(f"{NOTES[0]}\nWarning: Dynamic gmin stepping failed\n{NOTES[2]}\n") == 2
 
 
 def test_stepping_log_counts_its_notes():
-    assert lpf_bench.fallbacks((CASES / "lpf_post_stepping.log").read_text()) == 2
+    assert lpf_post.fallbacks((CASES / "lpf_post_stepping_log.txt").read_text()) == 2
 
 
 # ------------------------------------------------------------------------------
@@ -285,14 +285,14 @@ def _log(case):
 
 
 def test_third_harmonic_of_the_real_table():
-    rows = lpf_post.harmonics(_log("lpf_post_fourier.log"), "v(a)")
+    rows = lpf_post.harmonics(_log("lpf_post_fourier_log.txt"), "v(a)")
     assert sorted(rows) == list(range(10))
     assert rows[1] == pytest.approx(0.1, rel=1e-4)
     assert lpf_post.hd3_dbc(rows) == pytest.approx(20 * math.log10(0.001 / 0.1), abs=0.1)
 
 
 def test_each_vector_takes_its_own_table():
-    text = _log("lpf_post_fourier_iq.log")
+    text = _log("lpf_post_fourier_iq_log.txt")
     assert lpf_post.hd3_dbc(lpf_post.harmonics(text, "v(a)")) == pytest.approx(-40, abs=0.1)
     assert lpf_post.hd3_dbc(lpf_post.harmonics(text, "V(B)")) == pytest.approx(-20, abs=0.1)
 
@@ -301,14 +301,14 @@ def test_each_vector_takes_its_own_table():
 def test_fixture_is_what_ngspice_prints(tmp_path, case, vector):
     ideal_deck.run(tmp_path / case, (CASES / f"{case}.sp").read_text(), ())
     fresh = lpf_post.harmonics((tmp_path / case / "run.log").read_text(), vector)
-    assert fresh == pytest.approx(lpf_post.harmonics(_log(f"{case}.log"), vector), rel=1e-4, abs=1e-12)
+    assert fresh == pytest.approx(lpf_post.harmonics(_log(f"{case}_log.txt"), vector), rel=1e-4, abs=1e-12)
 
 
 @pytest.mark.parametrize("case, vector, message", [
-    ("lpf_post_no_table.log", "v(a)", "holds 0 Fourier tables of v(a)"),
-    ("lpf_post_fourier.log",  "v(b)", "holds 0 Fourier tables of v(b)"),
-    ("lpf_post_twice.log",    "v(a)", "holds 2 Fourier tables of v(a)"),
-    ("lpf_post_no_third.log", "v(a)", "has no harmonic 3"),
+    ("lpf_post_no_table_log.txt", "v(a)", "holds 0 Fourier tables of v(a)"),
+    ("lpf_post_fourier_log.txt",  "v(b)", "holds 0 Fourier tables of v(b)"),
+    ("lpf_post_twice_log.txt",    "v(a)", "holds 2 Fourier tables of v(a)"),
+    ("lpf_post_no_third_log.txt", "v(a)", "has no harmonic 3"),
 ])
 def test_bad_tables_fail(case, vector, message):
     with pytest.raises(lpf_post.PostError, match=re.escape(message)):
@@ -328,12 +328,12 @@ def test_silent_third_harmonic_passes():
 
 def test_ngspice_error_fails(tmp_path):
     with pytest.raises(lpf_post.PostError, match="run.log: ngspice failed"):
-        lpf_post.log_text(_folder(tmp_path, "lpf_post_error.log"))
+        lpf_post.log_text(_folder(tmp_path, "lpf_post_error_log.txt"))
 
 
 def test_ngspice_error_is_quoted(tmp_path):
     with pytest.raises(lpf_post.PostError, match=re.escape('ngspice failed: Error: RHS "v(b)" invalid')):
-        lpf_post.log_text(_folder(tmp_path, "lpf_post_error.log"))
+        lpf_post.log_text(_folder(tmp_path, "lpf_post_error_log.txt"))
 
 
 def test_missing_log_fails(tmp_path):
@@ -358,18 +358,18 @@ def test_command_without_folder_fails(monkeypatch, capsys):
 
 
 def test_command_prints_stepping(monkeypatch, capsys, tmp_path):
-    assert _main(monkeypatch, _folder(tmp_path, "lpf_post_fourier.log")) == 0
+    assert _main(monkeypatch, _folder(tmp_path, "lpf_post_fourier_log.txt")) == 0
     assert capsys.readouterr().out.splitlines() == ["stepping = 0"]
 
 
 def test_command_counts_stepping(monkeypatch, capsys, tmp_path):
-    assert _main(monkeypatch, _folder(tmp_path, "lpf_post_stepping.log")) == 0
+    assert _main(monkeypatch, _folder(tmp_path, "lpf_post_stepping_log.txt")) == 0
     assert capsys.readouterr().out.splitlines() == ["stepping = 2"]
 
 
 @pytest.mark.parametrize("vectors, expected", [(("v(a)", "v(b)"), (-40, -20)), (("v(b)", "v(a)"), (-20, -40))])
 def test_command_prints_each_channel(monkeypatch, capsys, tmp_path, vectors, expected):
-    assert _main(monkeypatch, _folder(tmp_path, "lpf_post_fourier_iq.log"), "--fourier", *vectors) == 0
+    assert _main(monkeypatch, _folder(tmp_path, "lpf_post_fourier_iq_log.txt"), "--fourier", *vectors) == 0
     lines = capsys.readouterr().out.splitlines()
     assert lines[0] == "stepping = 0"
     figures = dict(line.split(" = ") for line in lines[1:])
@@ -378,9 +378,9 @@ def test_command_prints_each_channel(monkeypatch, capsys, tmp_path, vectors, exp
 
 
 @pytest.mark.parametrize("case, argv", [
-    ("lpf_post_error.log",    ()),
-    ("lpf_post_no_third.log", ("--fourier", "v(a)", "v(a)")),
-    ("lpf_post_fourier.log",  ("--fourier", "v(a)", "v(b)")),
+    ("lpf_post_error_log.txt",    ()),
+    ("lpf_post_no_third_log.txt", ("--fourier", "v(a)", "v(a)")),
+    ("lpf_post_fourier_log.txt",  ("--fourier", "v(a)", "v(b)")),
 ])
 def test_command_fails_on_a_bad_log(monkeypatch, capsys, tmp_path, case, argv):
     assert _main(monkeypatch, _folder(tmp_path, case), *argv) == 1
@@ -567,7 +567,13 @@ def test_benches_other_than_the_search_refuse_a_supply_of_no_corner(name):
     assert re.search(r"if \S*code_now < 0|if v\(code\) < 0", _control(text))
 
 
+@pytest.mark.parametrize("name", DECKS)
+def test_every_deck_takes_the_block_from_one_file(name):
+    lines = _deck(name).splitlines()
+    assert ".include benches/lpf_dut.inc" in lines
+    assert not any(line.startswith(("XDUT", "VT", "CL", "EP", "EN")) for line in lines)
+
+
 @pytest.mark.parametrize("bit", range(lpf_bench.BITS))
-def test_every_deck_drives_each_trim_bit_from_the_code(bit):
-    for name in DECKS:
-        assert f"VT{bit}   t{bit} 0 {{vdd*trim_b{bit}}}" in _deck(name)
+def test_the_block_file_drives_each_trim_bit_from_the_code(bit):
+    assert f"VT{bit}   t{bit} 0 {{vdd*trim_b{bit}}}" in (ROOT / "benches/lpf_dut.inc").read_text()

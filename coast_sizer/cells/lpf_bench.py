@@ -6,7 +6,6 @@
 # file's trim code for its corner and the nodesets from which ngspice reaches
 # the block's operating point by Newton iteration alone.
 import math
-import re
 from pathlib import Path
 
 from coast_sizer import kit, spice
@@ -185,14 +184,3 @@ def write(design, out, cells="cells", limits=kit.LIMITS, folder="build/corners",
     path.write_text("\n".join(corner_lines(design, corners, points, sources)) + "\n")
     return path
 
-
-# ------------------------------------------------------------------------------
-# Operating-point fallbacks in a bench log
-# ------------------------------------------------------------------------------
-FALLBACKS = re.compile(r"Starting dynamic gmin stepping|Starting true gmin stepping|"
-                       r"Starting source stepping|Transient op started")
-
-
-def fallbacks(text):
-    """The count of ngspice's notes that it left Newton iteration for stepping."""
-    return len(FALLBACKS.findall(text))

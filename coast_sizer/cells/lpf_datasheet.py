@@ -11,12 +11,12 @@ from pathlib import Path
 
 import numpy as np
 
-from coast_sizer import kit
+from coast_sizer import kit, spice
 from coast_sizer.cells import lpf_bench
 
 OFFSET_ROW_MV = 2.0
 
-NUMBER          = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+NUMBER          = spice.NUMBER
 SAMPLE          = re.compile(r"^(.+)_sample_(\d+)$")
 SIGMA           = re.compile(r"^\s*(\S+),\s*sigma of (\d+) samples\s*$")
 COLUMNS         = ["row", "where", "value", "unit", "netlist"]

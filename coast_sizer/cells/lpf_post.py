@@ -15,19 +15,27 @@ from pathlib import Path
 
 import numpy as np
 
-from coast_sizer import kit
-from coast_sizer.cells.lpf_bench import fallbacks
+from coast_sizer import kit, spice
 from coast_sizer.design import DesignError
 
-NUMBER  = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+NUMBER  = spice.NUMBER
 TABLE   = re.compile(r"^Fourier analysis for (\S+):", re.MULTILINE)
 ROW     = re.compile(rf"^\s*(\d+)\s+({NUMBER})\s+({NUMBER})\s+({NUMBER})\s+({NUMBER})\s+({NUMBER})\s*$")
 FAILURE = re.compile(r"^\s*(?:error\b.*|.*\berror:.*|doAnalyses:.*|.*simulation\(s\) aborted.*)$",
                      re.IGNORECASE | re.MULTILINE)
 
 
+FALLBACKS = re.compile(r"Starting dynamic gmin stepping|Starting true gmin stepping|"
+                       r"Starting source stepping|Transient op started")
+
+
 class PostError(Exception):
     pass
+
+
+def fallbacks(text):
+    """The count of ngspice's notes that it left Newton iteration for stepping."""
+    return len(FALLBACKS.findall(text))
 
 
 def log_text(folder):

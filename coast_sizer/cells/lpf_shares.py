@@ -15,11 +15,11 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from coast_sizer import kit
+from coast_sizer import kit, spice
 from coast_sizer.cells.lpf_post import INLINE, words
 from coast_sizer.design import DesignError
 
-NUMBER       = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+NUMBER       = spice.NUMBER
 CHANNELS     = ("i", "q")
 FIGURES      = {channel: f"offset_{channel}_mv" for channel in CHANNELS}
 SAMPLE       = re.compile(r"^(.+)_sample_(\d+)$")

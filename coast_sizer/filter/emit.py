@@ -15,9 +15,9 @@ def _um(value):
 def hbt_instance(device):
     """One npn13G2 instance of the schematics, with self-heating switched off.
 
-    The kit's model with self-heating on leaves Newton iteration of the whole
-    block circling without convergence; the rise at the cells' bias points is
-    about 2 mK (architecture section 13), below a 5 uV change of VBE.
+    With the kit's self-heating on, Newton iteration of the whole block circles
+    without converging. The rise at the bias points is about 1.6 mK, a few uV
+    of VBE (design review, case B2).
     """
     return f"npn13G2 Nx={device.nx} le={_um(device.le_um)} we={_um(device.we_um)} selft=0"
 
