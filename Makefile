@@ -14,14 +14,14 @@ NODE_CELLS   := bias $(ARRAYS) $(LOADS)
 BLOCK        := lpf_channel lpf_iq
 NETLISTS     := $(ROLES:%=build/cells/%.spice) $(SIZES:%=build/cells/gm_cell_n%.spice) $(NODE_CELLS:%=build/cells/%.spice) $(BLOCK:%=build/cells/%.spice)
 LAYOUTS      := $(ROLES:%=build/gds/%.gds) $(SIZES:%=build/gds/gm_cell_n%.gds) $(NODE_CELLS:%=build/gds/%.gds)
-EXTRACTED    := gm_cell $(NODE_CELLS)
+EXTRACTED    := gm_cell gm_int $(NODE_CELLS)
 KLAYOUT_RUN  := KLAYOUT_PATH=$(KIT_KLAYOUT) KLAYOUT_PYTHONPATH=$(CURDIR) klayout -zz
 
 FITS         := build/models/fits.json
 SIZED        := build/design/lpf.json
 SERIAL       := OMP_NUM_THREADS=1 OPENBLAS_NUM_THREADS=1
 
-.PHONY: all setup build netlists layouts fits size proxy extract benches test pending clean
+.PHONY: all setup build netlists layouts fits size proxy extract characterise round benches test pending clean
 
 all: build fits size benches
 
@@ -98,7 +98,7 @@ $(FITS): $(SOURCES) signoff/lpf.limits.toml | .venv/installed
 # build, and every netlist and layout is made from the committed design file.
 size: $(SIZED)
 
-$(SIZED): models/fits.json signoff/lpf.limits.toml $(wildcard coast_sizer/*.py coast_sizer/*/*.py) | .venv/installed
+$(SIZED): models/fits.json models/cells.json signoff/lpf.limits.toml $(wildcard coast_sizer/*.py coast_sizer/*/*.py) | .venv/installed
 	$(SERIAL) $(PYTHON) -m coast_sizer.cli size --out build
 
 # The CI-time proxy of the block's HBT count runs outside CI, after a sizing
@@ -112,9 +112,34 @@ proxy: | .venv/installed
 extract: build
 	signoff extract signoff/lpf.toml $(EXTRACTED)
 
+# The committed characterisation must hold for the cells built from the
+# committed design file: the build's own fails CI where a figure moves beyond
+# its tolerance.
+characterise: extract
+	$(PYTHON) -m coast_sizer.cli characterise --jobs $(JOBS) --out build/models/cells.json --compare models/cells.json
+
+# One round of the read-back, outside CI: size from the committed
+# characterisation, write every netlist, lay out and extract the cells and
+# characterise them again into models/cells.json. It fails while a figure
+# still moves beyond its tolerance, and is run at most three times, the
+# first with SIZE_FLAGS=--fresh where the estimates it replaces moved the
+# optimum.
+SIZE_FLAGS ?=
+
+round: | .venv/installed
+	@mkdir -p build/models
+	cp models/cells.json build/models/cells_before.json
+	$(SERIAL) $(PYTHON) -m coast_sizer.cli size --out . $(SIZE_FLAGS)
+	for cell in $(ROLES) $(NODE_CELLS) $(BLOCK); do \
+	    $(PYTHON) -m coast_sizer.cli netlist --cell $$cell --out cells/$$cell.spice || exit 1; \
+	done
+	$(MAKE) --no-print-directory extract JOBS=$(JOBS)
+	$(PYTHON) -m coast_sizer.cli characterise --jobs $(JOBS) --out models/cells.json \
+	    --compare build/models/cells_before.json
+
 benches: extract
-	$(PYTHON) -m coast_sizer.cli characterise --jobs $(JOBS) --mismatch tt,ss
-	$(PYTHON) -m coast_sizer.cli characterise --jobs $(JOBS) --mismatch tt,ss \
+	$(PYTHON) -m coast_sizer.cli bench gm_cell --jobs $(JOBS) --mismatch tt,ss
+	$(PYTHON) -m coast_sizer.cli bench gm_cell --jobs $(JOBS) --mismatch tt,ss \
 	    --netlist build/extracted/gm_cell.spice --view extracted
 	status=0; for cell in $(NODE_CELLS); do \
 	    $(PYTHON) -m coast_sizer.cli bench $$cell --jobs $(JOBS) || status=1; \
@@ -122,7 +147,7 @@ benches: extract
 	        --netlist build/extracted/$$cell.spice --view extracted || status=1; \
 	done; exit $$status
 
-test: extract fits size
+test: extract fits size characterise
 	$(PYTHON) -m pytest -q
 	signoff run signoff/lpf.toml -j $(JOBS)
 

@@ -1,7 +1,8 @@
 * gm_cell_dc.sp  gm_cell operating point, transconductance and large signal
 * ==============================================================================
 * The runner adds the corner's models, .temp, vdd, the cell netlist and the
-* parameters it, vcmi, vcmo and the tail sizes from the design file.
+* parameters it, vcmi, vcmo and the tail sizes from the design file, and
+* names the role (gm_cell or gm_int) in place of %DUT%.
 
 * ------------------------------------------------------------------------------
 * Bias replica and supply
@@ -21,7 +22,7 @@ EINN  inn cmi vid 0 -0.5
 VOUTP outp 0 {vcmo}
 VOUTN outn 0 {vcmo}
 
-XDUT inp inn outp outn vbn 0 gm_cell
+XDUT inp inn outp outn vbn 0 %DUT%
 
 .control
 op

@@ -1,7 +1,8 @@
 * gm_cell_mc.sp  gm_cell input-referred offset, one mismatch sample
 * ==============================================================================
 * The runner adds the corner's mismatch models, .temp, vdd, the seed, the cell
-* netlist and the parameters it, vcmi, vcmo and the tail sizes.
+* netlist and the parameters it, vcmi, vcmo and the tail sizes, and names the
+* role (gm_cell or gm_int) in place of %DUT%.
 
 * ------------------------------------------------------------------------------
 * Bias replica and supply
@@ -21,7 +22,7 @@ EINN  inn cmi vid 0 -0.5
 VOUTP outp 0 {vcmo}
 VOUTN outn 0 {vcmo}
 
-XDUT inp inn outp outn vbn 0 gm_cell
+XDUT inp inn outp outn vbn 0 %DUT%
 
 .control
 dc VID -0.02 0.02 0.0001

@@ -1,7 +1,8 @@
 * gm_cell_noise.sp  gm_cell input-referred noise and tail contribution
 * ==============================================================================
 * The runner adds the corner's models, .temp, vdd, the cell netlist and the
-* parameters it, vcmi, vcmo and the tail sizes from the design file.
+* parameters it, vcmi, vcmo and the tail sizes from the design file, and
+* names the role (gm_cell or gm_int) in place of %DUT%.
 
 * ------------------------------------------------------------------------------
 * Bias replica and supply
@@ -24,7 +25,7 @@ VOUTN outn 0 {vcmo}
 BOUT  sense 0 v = (i(voutn) - i(voutp)) / 2 * 1e4
 RSENSE sense 0 1g
 
-XDUT inp inn outp outn vbn 0 gm_cell
+XDUT inp inn outp outn vbn 0 %DUT%
 
 .control
 noise v(sense) VID lin 1 100k 100k 1

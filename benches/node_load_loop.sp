@@ -58,8 +58,11 @@ XDUT  cp cn vcm vbc vdd 0 %DUT%
 * failure. The dummy HBTs of the drivers and the inner nodes of the switched-off
 * trim units still left the extracted node_load1 singular at ff with the
 * schematic arrays, so every node also gets 1 TOhm to ground (rshunt). It
-* moves the differential Rout of node_load1 at tt by 0.007 %.
+* moves the differential Rout of node_load1 at tt by 0.007 %. The replica
+* gates start from the fitted models' VGS, without which the sized
+* node_load1 fell back to gmin stepping at ff.
 .nodeset v(np)={vcm} v(nn)={vcm} v(cp)={vcm} v(cn)={vcm} v(xdut.%GATE%)={vdd-1.27}
+.nodeset v(vbc)={vbc_set} v(vbn)={vbn_set}
 .options gmin=1e-13 rshunt=1e12
 
 .control

@@ -61,6 +61,7 @@ XDUT  cp cn vcm vbc vdd 0 %DUT%
 * schematic arrays, so every node also gets 1 TOhm to ground (rshunt). It
 * moves the differential Rout of node_load1 at tt by 0.007 %.
 .nodeset v(np)={vcm} v(nn)={vcm} v(cp)={vcm} v(cn)={vcm} v(xdut.%GATE%)={vdd-1.27}
+.nodeset v(vbc)={vbc_set} v(vbn)={vbn_set}
 .options gmin=1e-13 rshunt=1e12
 
 .control

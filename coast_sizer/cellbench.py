@@ -8,7 +8,6 @@ from dataclasses import asdict, dataclass
 from pathlib import Path
 
 from coast_sizer import spice
-from coast_sizer.filter import cell
 
 BENCHES = Path("benches")
 SEEDS = range(1, 51)
@@ -101,10 +100,10 @@ def _cell_lines(netlist, name="gm_cell"):
     raise BenchError(f"{netlist} holds no complete subcircuit {name}")
 
 
-def tail_devices(netlist):
+def tail_devices(netlist, name="gm_cell"):
     """Instances of the tail transistors and their degeneration resistors."""
     instances = []
-    for line in _cell_lines(netlist):
+    for line in _cell_lines(netlist, name):
         words = [word for word in line.lower().split() if "=" not in word]
         if words[0].startswith("x") and len(words) >= 3:
             # resistance extraction splits a net into NET__* pieces
@@ -142,8 +141,8 @@ def tail_share(folder, devices):
 # ------------------------------------------------------------------------------
 # Runs
 # ------------------------------------------------------------------------------
-def bench_params(design, vcm_in=None):
-    sizes = design.gm_cell
+def bench_params(design, vcm_in=None, name="gm_cell"):
+    sizes = design.cell(name)
     return {
         "it":        f"{sizes.it_ua:g}u",
         "vcmi":      f"{design.vcm_in_v if vcm_in is None else vcm_in:g}",
@@ -156,25 +155,25 @@ def bench_params(design, vcm_in=None):
     }
 
 
-def _deck(name):
-    path = BENCHES / name
+def _deck(deck, name="gm_cell"):
+    path = BENCHES / deck
     if not path.is_file():
         raise BenchError(f"bench {path} does not exist")
-    return path.read_text()
+    return path.read_text().replace("%DUT%", name)
 
 
-def corner_jobs(design, netlist, corner, folder, vcm_in=None):
-    params = bench_params(design, vcm_in)
+def corner_jobs(design, netlist, corner, folder, vcm_in=None, name="gm_cell"):
+    params = bench_params(design, vcm_in, name)
     header = spice.header_lines(corner, netlist, params)
     return [
-        spice.Run(Path(folder) / corner.name / "dc", _deck("gm_cell_dc.sp"), header, DC_FIGURES),
-        spice.Run(Path(folder) / corner.name / "noise", _deck("gm_cell_noise.sp"), header, NOISE_FIGURES),
+        spice.Run(Path(folder) / corner.name / "dc", _deck("gm_cell_dc.sp", name), header, DC_FIGURES),
+        spice.Run(Path(folder) / corner.name / "noise", _deck("gm_cell_noise.sp", name), header, NOISE_FIGURES),
     ]
 
 
-def mismatch_jobs(design, netlist, corner, folder, seeds=SEEDS):
-    params = bench_params(design)
-    body = _deck("gm_cell_mc.sp")
+def mismatch_jobs(design, netlist, corner, folder, seeds=SEEDS, name="gm_cell"):
+    params = bench_params(design, name=name)
+    body = _deck("gm_cell_mc.sp", name)
     return [
         spice.Run(Path(folder) / f"{corner.name}_mc" / f"seed{seed}", body,
                   spice.header_lines(corner, netlist, params, mismatch=True, seed=seed), ("offset_mv",))
@@ -185,8 +184,13 @@ def mismatch_jobs(design, netlist, corner, folder, seeds=SEEDS):
 # ------------------------------------------------------------------------------
 # Predictions
 # ------------------------------------------------------------------------------
-def predict(design, temp_c):
-    sizes = design.gm_cell
+def predict(design, temp_c, name="gm_cell"):
+    # Import the cell equations here and not at the top. models.mismatch
+    # loads this module for its checks and must stay clear of the filter
+    # package, which imports models in turn.
+    from coast_sizer.filter import cell
+
+    sizes = design.cell(name)
     re_half = cell.rppd_ohm(sizes.re_w_um, sizes.re_l_um)
     it = sizes.it_ua * 1e-6
     return {
@@ -200,33 +204,33 @@ def predict(design, temp_c):
 # Characterisation
 # ------------------------------------------------------------------------------
 def characterise(design, netlist, corners, folder, workers=2, mismatch_corners=("tt",),
-                 seeds=SEEDS, vcm_in=None):
+                 seeds=SEEDS, vcm_in=None, name="gm_cell"):
     netlist = Path(netlist)
     if not netlist.is_file():
         raise BenchError(f"netlist {netlist} does not exist")
-    devices = tail_devices(netlist)
+    devices = tail_devices(netlist, name)
 
     jobs = []
     for corner in corners.values():
-        jobs += corner_jobs(design, netlist, corner, folder, vcm_in)
-    for name in mismatch_corners:
-        jobs += mismatch_jobs(design, netlist, corners[name], folder, seeds)
+        jobs += corner_jobs(design, netlist, corner, folder, vcm_in, name)
+    for corner_name in mismatch_corners:
+        jobs += mismatch_jobs(design, netlist, corners[corner_name], folder, seeds, name)
     results = iter(spice.run_all(jobs, workers))
 
     figures, checks = {}, []
     for corner in corners.values():
         printed = {**next(results), **next(results)}
-        figures[corner.name] = {name: printed[name] for name in DC_FIGURES + NOISE_FIGURES}
+        figures[corner.name] = {key: printed[key] for key in DC_FIGURES + NOISE_FIGURES}
         figures[corner.name]["tail_share"] = tail_share(Path(folder) / corner.name / "noise", devices)
-    for name in mismatch_corners:
+    for corner_name in mismatch_corners:
         offsets = [next(results)["offset_mv"] for _ in seeds]
-        figures[name]["offset_sigma_mv"] = sigma(offsets)
-        figures[name]["offset_mean_mv"] = statistics.fmean(offsets)
-        figures[name]["offset_samples"] = len(offsets)
+        figures[corner_name]["offset_sigma_mv"] = sigma(offsets)
+        figures[corner_name]["offset_mean_mv"] = statistics.fmean(offsets)
+        figures[corner_name]["offset_samples"] = len(offsets)
 
     for corner in corners.values():
         values = figures[corner.name]
-        expected = predict(design, corner.temp)
+        expected = predict(design, corner.temp, name)
         values.update({f"predicted_{key}": value for key, value in expected.items()})
         side, vce = highest({"A": values["vce_max_a"], "B": values["vce_max_b"]})
         values["vce_max_v"], values["vce_max_side"] = vce, side

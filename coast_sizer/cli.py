@@ -7,7 +7,7 @@ import sys
 import time
 from pathlib import Path
 
-from coast_sizer import cellbench, cells, kit, proxy, spice
+from coast_sizer import cellbench, cells, kit, proxy, readback, spice
 from coast_sizer import design as design_file
 from coast_sizer.cells import lpf_bench, lpf_datasheet, lpf_shares
 from coast_sizer.filter import cell, emit, problem, sizing
@@ -36,17 +36,29 @@ def _corners(args):
     return corners
 
 
+GM_ROLES = ("gm_cell", "gm_int")
+GM_OPTIONS = {"mismatch": ["tt"], "samples": 50, "vcmi": None}
+
+
 def _bench(args):
     design = design_file.load(args.design)
-    module = cells.module(args.cell)
     netlist = args.netlist or f"cells/{args.cell}.spice"
     folder = Path(args.out) / f"{args.cell}_{args.view}"
-    figures, checks = module.characterise(design, args.cell, netlist, _corners(args), folder, workers=args.jobs)
+    if args.cell in GM_ROLES and args.figures:
+        raise design_file.DesignError(f"{args.cell} has no datasheet plots")
+    if args.cell in GM_ROLES:
+        figures, checks = _gm_bench(args, design, netlist, folder)
+    else:
+        if any(getattr(args, option) is not None for option in GM_OPTIONS):
+            raise design_file.DesignError(f"{args.cell} takes none of --mismatch, --samples and --vcmi, "
+                                          f"which are for {' and '.join(GM_ROLES)}")
+        module = cells.module(args.cell)
+        figures, checks = module.characterise(design, args.cell, netlist, _corners(args), folder, workers=args.jobs)
     command = "coast-sizer " + shlex.join(args.argv)
     report = cellbench.write_report(Path(args.out) / f"{args.cell}_{args.view}.md",
                                     f"{args.cell} on the {args.view} netlist", figures, checks, command)
     if args.figures:
-        for path in module.plot(design, args.cell, folder, Path(args.figures)):
+        for path in cells.module(args.cell).plot(design, args.cell, folder, Path(args.figures)):
             print(f"wrote {path}")
     for check in checks:
         print(f"{'pass' if check.passed else 'MISS'}  {check.name}: {check.measured:.4g} "
@@ -55,22 +67,38 @@ def _bench(args):
     return 0 if all(check.passed for check in checks) else 1
 
 
-def _characterise(args):
-    design = design_file.load(args.design)
+def _gm_bench(args, design, netlist, folder):
+    options = {option: default if getattr(args, option) is None else getattr(args, option)
+               for option, default in GM_OPTIONS.items()}
     corners = _corners(args)
-    mismatch = [name for name in args.mismatch if name in corners]
-    folder = Path(args.out) / args.view
-    figures, checks = cellbench.characterise(
-        design, args.netlist, corners, folder, workers=args.jobs, mismatch_corners=mismatch,
-        seeds=range(1, args.samples + 1), vcm_in=args.vcmi)
-    command = "coast-sizer " + shlex.join(args.argv)
-    report = cellbench.write_report(Path(args.out) / f"gm_cell_{args.view}.md",
-                                    f"gm_cell on the {args.view} netlist", figures, checks, command)
-    for check in checks:
-        print(f"{'pass' if check.passed else 'MISS'}  {check.name}: {check.measured:.4g} "
-              f"(expected {check.expected:.4g}, {check.limit})")
-    print(f"wrote {report}")
-    return 0 if all(check.passed for check in checks) else 1
+    mismatch = [name for name in options["mismatch"] if name in corners]
+    return cellbench.characterise(
+        design, netlist, corners, folder, workers=args.jobs, mismatch_corners=mismatch,
+        seeds=range(1, options["samples"] + 1), vcm_in=options["vcmi"], name=args.cell)
+
+
+def _characterise(args):
+    start = time.perf_counter()
+    design = design_file.load(args.design)
+    data = readback.run(design, Path(args.netlists), kit.corners(args.corners_file), Path(args.runs),
+                        workers=args.jobs)
+    changes = []
+    if args.compare:
+        changes = readback.compare(readback.load(args.compare, tuple(data["corners"])), data)
+        data["round"] = readback.round_summary(changes, args.compare)
+    path = readback.write(data, args.out)
+    print(f"measured {len(readback.CELLS)} cells at {', '.join(data['corners'])} "
+          f"in {time.perf_counter() - start:.0f} s")
+    print(f"wrote {path}")
+    if not args.compare:
+        return 0
+    moved = [change for change in changes if change.moved]
+    for change in moved:
+        before = "none" if change.old is None else f"{change.old:.5g}"
+        print(f"MOVED  {change.corner} {change.cell} {change.figure}: {before} to {change.new:.5g} "
+              f"({100 * change.change:+.2f} %, tolerance {100 * change.tolerance:g} %)")
+    print(f"{len(moved)} figures moved beyond their tolerance against {args.compare}")
+    return 1 if moved else 0
 
 
 def _fit(args):
@@ -93,10 +121,11 @@ def _fit(args):
 def _size(args):
     start = time.perf_counter()
     chosen, other, processes, bounds = sizing.run(args.fits, args.corners_file, population=args.population,
-                                                  generations=args.generations)
+                                                  generations=args.generations, cells_path=args.cells,
+                                                  fresh=args.fresh)
     design_path, report_path = sizing.write(args.out, chosen, other, bounds, processes)
     wall = time.perf_counter() - start
-    evaluations = sum(run[-1] for outcome in (chosen, other) for run in outcome.runs)
+    evaluations = sizing.evaluation_count(chosen, other)
     print(f"sized with {sizing._damping_name(chosen)} damping: {evaluations} model evaluations in {wall:.1f} s")
     print(f"wrote {design_path} and {report_path}")
     return 0
@@ -161,29 +190,30 @@ def main(argv=None):
     netlist.add_argument("--name", default=None, help="subcircuit name, the cell's own by default")
     netlist.set_defaults(run=_netlist)
 
-    bench = commands.add_parser("characterise", help="run the gm_cell benches against the cell model")
-    bench.add_argument("--netlist", default="cells/gm_cell.spice")
-    bench.add_argument("--view", default="schematic", help="name of the netlist's view, for the report")
-    bench.add_argument("--corners-file", default=str(kit.LIMITS))
-    bench.add_argument("--corners", type=lambda text: text.split(","), default=None)
-    bench.add_argument("--mismatch", type=lambda text: text.split(",") if text else [], default=["tt"],
-                       help="corners with a mismatch run, comma separated")
-    bench.add_argument("--samples", type=int, default=50)
-    bench.add_argument("--vcmi", type=float, default=None, help="input common mode, volts")
-    bench.add_argument("--jobs", type=int, default=2)
-    bench.add_argument("--out", default="build/characterise")
-    bench.set_defaults(run=_characterise)
-
-    benches = commands.add_parser("bench", help="run the benches of a node or bias cell")
-    benches.add_argument("cell", help=", ".join(cells.CELLS))
+    benches = commands.add_parser("bench", help="run the benches of a built cell")
+    benches.add_argument("cell", help=", ".join((*GM_ROLES, *cells.CELLS)))
     benches.add_argument("--netlist", default=None, help="cells/CELL.spice by default")
     benches.add_argument("--view", default="schematic", help="name of the netlist's view, for the report")
     benches.add_argument("--corners-file", default=str(kit.LIMITS))
     benches.add_argument("--corners", type=lambda text: text.split(","), default=None)
+    benches.add_argument("--mismatch", type=lambda text: text.split(",") if text else [], default=None,
+                         help="corners with a mismatch run, comma separated (gm_cell and gm_int, tt by default)")
+    benches.add_argument("--samples", type=int, default=None, help="mismatch samples (gm_cell and gm_int, 50)")
+    benches.add_argument("--vcmi", type=float, default=None, help="input common mode, volts (gm_cell and gm_int)")
     benches.add_argument("--jobs", type=int, default=2)
     benches.add_argument("--out", default="build/bench")
     benches.add_argument("--figures", default=None, help="folder for the datasheet plots")
     benches.set_defaults(run=_bench)
+
+    reading = commands.add_parser("characterise", help="measure the extracted cells and write the cells file")
+    reading.add_argument("--netlists", default="build/extracted", help="folder of CELL.spice")
+    reading.add_argument("--out", default="models/cells.json")
+    reading.add_argument("--runs", default="build/readback", help="folder of the ngspice runs")
+    reading.add_argument("--corners-file", default=str(kit.LIMITS))
+    reading.add_argument("--jobs", type=int, default=2)
+    reading.add_argument("--compare", default=None,
+                         help="cells file to compare with; exits 1 if a figure moved beyond its tolerance")
+    reading.set_defaults(run=_characterise)
 
     fitting = commands.add_parser("fit", help="fit the compact models to the kit and write the error report")
     fitting.add_argument("--out", default=".", help="folder that receives models/ and doc/")
@@ -198,6 +228,9 @@ def main(argv=None):
     sizer.add_argument("--out", default=".", help="folder that receives design/ and doc/")
     sizer.add_argument("--population", type=int, default=sizing.POPULATION)
     sizer.add_argument("--generations", type=int, default=sizing.GENERATIONS)
+    sizer.add_argument("--cells", default=str(problem.CELLS), help="characterisation of the built cells")
+    sizer.add_argument("--fresh", action="store_true",
+                       help="take NSGA-II's choice instead of the least move of the built point")
     sizer.set_defaults(run=_size)
 
     timing = commands.add_parser("proxy", help="time a proxy of the block's HBT count for the CI budget")
@@ -223,6 +256,10 @@ def main(argv=None):
     shares.add_argument("--json", default="build/shares/shares.json")
     shares.set_defaults(run=_shares)
 
+    variance = commands.add_parser("variance", help="sigma of each device group's offset over one corner's samples")
+    lpf_shares.variance_arguments(variance)
+    variance.set_defaults(run=lpf_shares.variance)
+
     sheet = commands.add_parser("datasheet", help="write the lpf_iq datasheet from a sign-off run")
     sheet.add_argument("--runs", default="build/signoff/lpf", help="signoff's build folder of the run")
     sheet.add_argument("--shares", default="build/shares/shares.json", help="offset shares, if the study was run")
@@ -238,7 +275,7 @@ def main(argv=None):
         return args.run(args) or 0
     except (design_file.DesignError, cellbench.BenchError, spice.SimulationError, fit.FitError,
             flicker.FlickerError, problem.SizingError, proxy.ProxyError, lpf_shares.SharesError,
-            lpf_datasheet.DatasheetError) as error:
+            lpf_datasheet.DatasheetError, readback.ReadbackError) as error:
         print(f"coast-sizer: {error}", file=sys.stderr)
         return 2
 

@@ -15,7 +15,8 @@ building the sizer. A review of the sizing changes gave V1 to V5. The cases N1 t
 cells, and P1 to P5 come from a review of the cell split by one reviewer
 who had no part in it. D1 to D5 come from the review of the block steps, and
 the cases B1 to B5 were found while the block's benches were brought to
-converge. Each finding is kept below with its
+converge. The cases K1 to K7 were found while the built cells were read
+back into the sizer. Each finding is kept below with its
 failing case, its severity, the fix or the reason for none, and the test or
 run that covers it. A finding whose part is not built yet names the step of
 the plan that will carry its test.
@@ -184,9 +185,10 @@ that could show each was run where its block exists.
        pending row of the crossing study carries the rule.
      - Cell level run: gm_cell at the sized N = 56, slow MOS, wcs passives,
        −40 °C and 2.375 V keeps 12.69 µA of 12.77 µA and G falls 0.1 % from
-       1.45 to 1.35 V input common mode (``coast-sizer characterise --corners-file
-       benches/crossings.toml --vcmi 1.35``). The filter's crossing runs are
-       not built yet (pending ``study:crossings``).
+       1.45 to 1.35 V input common mode (``coast-sizer bench gm_cell
+       --corners-file benches/crossings.toml --vcmi 1.35``, then named
+       ``coast-sizer characterise``). The filter's crossing runs are not built
+       yet (pending ``study:crossings``).
    * - C3
      - Both offset terms are proportional to absolute temperature, so the
        sigma at ss is about 1.19 times the tt sigma. A sign-off run that
@@ -345,10 +347,10 @@ here, and none eased a requirement or a limit.
        reach 1030 kHz at ss and 970.9 kHz at ff, the 3 % spare of R11 at
        each end.
      - medium
-     - The sizer keeps the spare and takes the least step that covers it,
-       1.70 % of the nominal array. At code 0 a step is 2.2 % of the array,
-       so the trimmed corner stays within 1.1 % of 1 MHz. The step is printed as a miss in ``doc/sizing.md``
-       and the pending row ``sizer:filter`` carries it.
+     - The sizer keeps the spare and takes the least step that covers it.
+       The plan now takes the step from the range with the spare, at most
+       2 %, and the sizer's bound follows it: with the read-back parasitics
+       the step is 1.83 % of the nominal array.
      - ``test_trim_range_keeps_the_spare_at_every_corner`` and the trim
        section of ``doc/sizing.md``, rebuilt and compared in every CI run.
        The cap_array bench of step 4 measures the drawn step.
@@ -458,9 +460,8 @@ here.
        overdrive. The constraint is therefore conservative by about 0.16 V.
        A fit over a wider VDS range would give the room back.
      - ``test_output_common_mode_and_saturation`` holds each load's VSD
-       above the kit's VDSsat at every corner on both netlists. At ss the
-       margin is 0.37 V (node_load1) and 0.44 V (node_load2)
-       (``doc/node_load.md``), which bears out the conservatism.
+       above the kit's VDSsat at every corner on both netlists, on the
+       loads resized with their feedback (``doc/node_load.md``).
    * - V5
      - At code 0 a step is 2.2 % of the array, so the trimmed corner lies
        within 1.1 % of 1 MHz, not the 0.85 % stated. With the reviewer's
@@ -531,11 +532,14 @@ here, and none eased a requirement or a limit.
        set by the loads' degenerated transconductance over their gate
        capacitance, which the sizer owns: loads of 1 µm channel meet the
        loop at every corner with a source sigma of 0.206 % against 0.135 %.
-       The sizer must carry the loop as a constraint on the loads' channel
-       length and current, priced in offset.
-     - ``tests/test_node_load.py`` holds the miss at every corner as a
-       strict expected failure, and the pending row ``cell:node_load``
-       prints it with the attempts' best figures.
+       The sizer now carries the loop at codes 0 and 31 at every corner as
+       a constraint (at least 45° and 1 MHz) on the loads' channel length,
+       the feedback current and the steered share, with the loads'
+       mismatch in the offset sum, and 5 MHz stays the printed target.
+     - ``tests/test_node_load.py`` holds 45° and 1 MHz at every corner on
+       both netlists, compares the sizer's loop model with the bench, and
+       keeps the 5 MHz target as a strict expected failure; the pending
+       row ``cell:node_load`` prints the best figures.
    * - N3
      - The sizer's supply budget counts 20 µA for each common-mode feedback
        and 30 µA of bias a channel. The built node load draws 104 µA besides
@@ -544,11 +548,15 @@ here, and none eased a requirement or a limit.
        176 µA. Added to the sizer's 0.261 mA a channel at tt, the hand sum
        is at most about 0.75 mA a channel against the 1.5 mA of row idd.
      - low
-     - None now. The row keeps about half its margin. The sizer's estimate
-       is to take the cell's tail current when the sizer is next changed
-       (pending ``sizer:filter``).
-     - The supply-current row of the filter (step 5). ``doc/node_load.md``
-       prints the cell's own current.
+     - The sizer reads each node load's feedback current and the bias
+       cell's supply current from ``models/cells.json``. The feedback tail
+       of each load is a sizing variable, and the supply current counts two
+       tails a node and half the bias cell: 0.538, 0.577 and 0.468 mA a
+       channel at tt, ss and ff.
+     - ``make characterise`` in every CI run (the committed read-back
+       against the built cells), and the block's op bench: 0.536, 0.579
+       and 0.464 mA a channel in the run of ``signoff run signoff/lpf.toml
+       --only spec -j 6`` on the sized cells, within 1 % of the sizer.
    * - N4
      - The extracted node_load1 with the schematic arrays found no
        operating point at ss (and, after the layout change of N5, at ff)
@@ -654,14 +662,16 @@ what was done here.
        two cells at node 1 that is about 115 fF more at A1, which would
        take the code-0 corner at ss below the sizer's 1030 kHz spare.
      - medium
-     - None yet. The sizer is to take the collector capacitance from the
-       kit at the bias point, and the array's fixed part is then sized net
-       of it (the reviewer proposes 20 to 22 grounded units a side for A1
-       instead of 27). The step check of the capacitor-array tests already
-       judges each step against its own corner's mean step, as the reviewer
-       asks.
-     - Not covered yet. The channel's ac bench at ss, code 0 (step 5), and
-       pending ``sizer:filter``.
+     - The sizer takes every port capacitance of the gm cells from the
+       read-back, with each HBT's collector capacitance at its bias point
+       (2.95 fF an instance at tt, junctions and overlap) carrying the port
+       to other N, and the arrays are sized net of it: A1 now has 26
+       grounded units a side. The step check of the capacitor-array tests
+       judges each step against its own corner's mean step.
+     - The hand comparison of ``tests/test_readback.py`` (the gm_cell
+       output port against N instances and the netlist's wiring within
+       10 %), the code-0 corner at ss in ``doc/sizing.md`` (1039 kHz
+       against the 1030 kHz spare), and the block's ac bench at ss.
    * - P5
      - With a bit off, a trim unit's inner node holds the level it had at
        power-up (about 1.4 V) for 0.6 s or more. The first time the search
@@ -712,10 +722,12 @@ each.
        offset sum. Bandwidth is bought through the loads or a path without
        DC current, and 5 MHz stays the target, printed with the best
        figure where the offset row rules it out.
-     - The block's mc bench (``signoff/lpf.toml``, bench ``mc``, 50
-       samples at tt, ss and ff) holds the offset rows on the drawn
-       feedback. The sized feedback and its offset term come with the
-       read-back of the built cells (issue 14).
+     - The feedback drives only the gate line of the loads, so it carries
+       no DC current into a node and only the loads are offset terms of
+       it. The block's mc bench holds the offset rows on the sized
+       feedback, and the study of each group's offset over the 50 samples
+       at ss (``coast-sizer variance``) holds the sizer's terms against
+       the bench.
    * - D2
      - An npn13G2 in the feedback with its emitters at VSS sees the node
        voltage as VCE, 1.50 V plus 50 mV of swing at the top of the
@@ -725,10 +737,10 @@ each.
      - An npn13G2 in the feedback is allowed only with its VCE at or below
        1.2 V without degeneration, and is then a term of the vce bench and
        the sizer's VCE bound.
-     - The block's vce bench takes every npn13G2 of the netlist that it
-       runs, bias cell included, from the run's own cells, so a new HBT of
-       the feedback is judged without a change to the bench. The sizer's
-       bound comes with issue 14.
+     - The sized feedback holds no npn13G2. The block's vce bench takes
+       every npn13G2 of the netlist that it runs, bias cell included, so an
+       HBT added to the feedback would be judged without a change to the
+       bench; the sizer's VCE bound covers the gm cells.
    * - D3
      - signoff empties its build folder at the start of a run and writes
        the report after its faults, so a proof run as a fault's command
@@ -752,8 +764,12 @@ each.
        cells are read back the sizer predicts 0.26 mA a channel against the
        0.63 mA that the block's op bench measures at tt.
      - low
-     - The read-back and the sized feedback come before the proof.
-     - The order of issues 14 and 15; the README's two-core time table.
+     - The read-back and the sized feedback come before the proof. The
+       sizer now predicts 0.538 mA a channel at tt, and the op bench
+       measures 0.536 mA.
+     - The op bench's supply current against ``doc/sizing.md`` at tt, ss
+       and ff in the run of ``signoff run signoff/lpf.toml --only spec -j
+       6``; the proof's own check comes with it.
 
 10 Cases found while building the block
 =======================================
@@ -820,3 +836,104 @@ models.
      - medium
      - Sparse stays the solver; KLU is not set in ``[spice]``.
      - The comparison in the README.
+
+11 Cases found while reading back the built cells
+=================================================
+
+The cases below were found while the sizer was made to read its figures
+from the extracted cells (``coast-sizer characterise``) and the rounds of
+sizing, layout, extraction and read-back were run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - K1
+     - A fresh NSGA-II run on each new read-back lands in another optimum
+       (gm_cell N from 57 to 74 and the node_load2 channel from 2 to 1 µm
+       between two rounds), far from the sizes that were read back, so the
+       rounds never settle and the read-back describes cells that are no
+       longer sized.
+     - high
+     - Where the cells file records the sizes its cells were built at, the
+       sizer keeps that point and moves it by single and paired grid steps
+       only as far as the bounds need (``problem.resume``). NSGA-II's own
+       choice is kept for a first round after the estimates or the models
+       change (``--fresh``) and is printed beside the chosen point.
+     - ``test_resume_keeps_a_built_point_that_meets_every_bound``,
+       ``test_resume_moves_a_built_point_just_past_a_bound``,
+       ``test_resume_fails_where_no_step_reaches_the_bounds``, and the
+       rebuilt ``design/lpf.json`` in every CI run.
+   * - K2
+     - The array's excess capacitance was taken against the design value,
+       so the rounding of the fixed part to whole units fed back into the
+       next sizing: cap_array_b2 flipped between 41 and 42 fixed LSBs from
+       round to round.
+     - medium
+     - The excess is taken against the drawn units (``drawn_code0_pf`` of
+       the cells file), so the rounding stays out of the sizer.
+     - The last round, in which no figure moved beyond its tolerance, and
+       ``make characterise`` in every CI run.
+   * - K3
+     - The array's netlist writer drew the fixed part short by its wiring
+       estimate, which the read-back then counted a second time. With the
+       parasitic share near 20 % of the node, the trim range needs a fixed
+       part of about 42 LSBs, which with the wiring estimate took 40 and
+       more spares than the floorplan's two places held.
+     - high
+     - The fixed part is drawn at the design value, and the floorplan holds
+       up to four spares (a second place beside the floating unit of the
+       axis column). The sizer bounds the fixed part to what the floorplan
+       holds, judged on the design file's written values.
+     - ``test_array_floorplan_limit_just_past_and_inside``,
+       ``test_array_floorplan_agrees_with_the_netlist_writer``,
+       ``test_fixed_part_at_the_floorplan_edges`` and the drc and lvs of
+       the four arrays.
+   * - K4
+     - A spare beyond the axis column routed its bottom plate on the track
+       height of the floating unit beside it, which shorted OUTP to OUTN
+       (seen by LVS in the extraction of all four arrays).
+     - high
+     - Spares beyond the axis column take track heights of their own.
+     - drc and lvs of the four arrays in every CI run.
+   * - K5
+     - Part of the node's parasitic capacitance grows with the array, so
+       the array sized in one pass left the nominal node 0.9 % short and
+       biquad A's pole at 1.009 MHz.
+     - medium
+     - The array is solved against its own parasitics by fixed-point
+       iteration.
+     - ``test_reported_g_c_and_r_give_the_butterworth_biquads``.
+   * - K6
+     - The common-mode loop's 5 MHz target at code 31 is not met by the
+       sized point, which holds the 1 MHz bound at least current: 3.05 to
+       4.57 MHz at B1 and 1.29 to 2.03 MHz at A2 on both netlists. A probe
+       sizing from scratch with a 5 MHz bound keeps the offset target at
+       0.584 mA a channel (against 0.578 mA) and 11 % more area, with loads
+       of 1 µm channel, but it lies beyond the local search from the built
+       cells and was not built.
+     - medium
+     - None in this sizing. The target is printed in ``doc/sizing.md`` and
+       ``doc/node_load.md`` (section 9), with the probes' figures, and in
+       the pending row ``cell:node_load``. A fresh sizing with the 5 MHz
+       bound, built and read back in rounds of its own, would take it.
+     - The three probe sizings of the node_load datasheet; the node_load
+       loop bench at every corner on both netlists, where the 5 MHz check
+       is a strict expected failure.
+   * - K7
+     - The sizer's loop model is optimistic against the node_load bench
+       (52.7° against 47.7° on the schematic arrays and 50.1° on the
+       extracted arrays at A1 code 0 at tt), and the cells sized to 45° by
+       the model missed 45° on the bench: 44.3° at ff on the extracted
+       netlists.
+     - high
+     - The sizer holds the phase margin with the 5° to which its model is
+       held against the bench, 50° in all. The repair from the built point
+       raised node_load1's feedback tail from 30 to 40 µA.
+     - ``test_phase_margin`` and ``test_loop_against_the_sizers_model`` on
+       both netlists, and the bench tables of ``doc/node_load.md``.

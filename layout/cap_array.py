@@ -40,6 +40,7 @@ SPINE_WIDTH  = 1.0
 TRACK        = 0.4
 MARGIN_PAD   = 0.4     # via stack in the plate's inner margin
 FLOAT_Y      = (-1.2, -2.2)   # left and right floating tracks, from the row axis
+OUTER_Y      = (-3.6, -2.9)   # the same for spares beyond the axis column, clear of its tracks
 SHIELD       = 0.2     # Metal5 VSS between the plates
 
 # dummy ties
@@ -148,7 +149,7 @@ for u in placed:
 
     if u.kind in "FS":
         pad_x = inner_edge - sign * PLATE / 2
-        track_y = snap(y + FLOAT_Y[0 if sign < 0 else 1])
+        track_y = snap(y + (FLOAT_Y if outward == 0 else OUTER_Y)[0 if sign < 0 else 1])
         stack(around(pad_x, track_y, MARGIN_PAD, MARGIN_PAD), 3, 5)
         spine = -SPINE_X if u.bottom == "OUTP" else SPINE_X
         span(METAL3, pad_x + sign * MARGIN_PAD / 2, spine - sign * SPINE_WIDTH / 2, track_y, TRACK)

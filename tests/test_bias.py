@@ -294,10 +294,10 @@ def test_crossings_start_every_time(crossings):
     assert [check.name for check in starts if not check.passed] == []
 
 
-@pytest.mark.xfail(reason="miss: at the crossings the bias draws 175.8 uA (schematic) and 173.9 uA (extracted) "
-                          "at fast_hot_low against 150; the tails run 5.4 % (schematic, VBI) and 5.2 to 6.3 % "
-                          "(extracted, every role) under the sizer at slow_cold and slow_mos_fast_passives; the "
-                          "schematic reference is 5.504 against 5.240 uA (5.04 %) at fast_mos_slow_passives",
+@pytest.mark.xfail(reason="miss: at the crossings the bias draws 176.0 uA (schematic) and 173.9 uA (extracted) "
+                          "at fast_hot_low against 150; the extracted tails run 5.1 to 5.9 % under the sizer at "
+                          "slow_cold (VBI) and slow_mos_fast_passives (every role); the schematic reference is "
+                          "5.10 % above VT ln 8/Rp at fast_mos_slow_passives",
                    strict=True)
 def test_crossings_meet_every_limit(crossings):
     _, checks = crossings

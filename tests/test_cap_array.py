@@ -68,8 +68,20 @@ def test_fixed_part_and_spares_add_up():
     trim = table.filter["trim"]
     for name in ARRAYS:
         sizes = cap_array.sizes(table, name)
-        assert sizes.grounded + 2 * sizes.floating + sizes.spares == round(trim["code0_scale"] / trim["lsb_scale"])
+        assert sizes.grounded + 2 * sizes.floating == round(trim["code0_scale"] / trim["lsb_scale"])
+        assert sizes.grounded + 2 * sizes.floating + sizes.spares == cap_array.FIXED_POSITIONS
         assert sizes.grounded % 2 == 1 - sizes.spares % 2
+
+
+@pytest.mark.parametrize("code0_scale, spares", [(0.41, 4), (0.46, -1), (0.40, 5), (0.45, 0)])
+def test_fixed_part_at_the_floorplan_edges(code0_scale, spares):
+    # LSB of 1 %, so the ratio is the fixed part in LSBs
+    assert cap_array.fixed_part(code0_scale, 0.01)[1] == spares
+
+
+def test_floorplan_refuses_a_fixed_part_it_cannot_hold():
+    with pytest.raises(DesignError, match="floorplan holds 0 to 4 spares"):
+        cap_array.units(5)
 
 
 def test_unknown_array_fails():
@@ -92,7 +104,7 @@ def test_netlist_ports_and_devices():
 
 
 def test_each_bit_has_its_centroid_at_the_centre():
-    for spares in (0, 1, 2):
+    for spares in range(cap_array.SPARES_MAX + 1):
         units = cap_array.units(spares)
         middle_row = (2 * cap_array.ROWS_HALF - 1) / 2
         middle_column = (2 * cap_array.COLUMNS_HALF - 1) / 2
@@ -267,17 +279,24 @@ def bench(request, tmp_path_factory):
 
 
 # Misses measured on these netlists, each held by its own xfail below. The
-# schematic of cap_array_a1 lacks the wiring that its two spares give room
-# for, and the hand sum and the switch reference hold only the MIM and the
-# switch, while the extraction adds the wiring's capacitance and resistance.
+# arrays are drawn at the design value and the extraction adds their wiring,
+# which the sizer counts as node parasitic. The wiring lifts code 0 of the
+# extracted a1, b1 and b2 above the range limit and the hand sum, which holds
+# the MIM alone, and the resistance of the spines and plates adds to the R/X of
+# the bit-4 switch, which the reference gives for the switch alone.
 MISSES = {
-    ("cap_array_a1", "schematic", "tt code 31 over"): "miss: 1.261 of nominal at tt, limit 1.27",
-    ("cap_array_a1", "schematic", "ss code 31 over"): "miss: 1.260 of nominal at ss, limit 1.27",
-    ("cap_array_a1", "schematic", "ff code 31 over"): "miss: 1.263 of nominal at ff, limit 1.27",
-    ("cap_array_a1", "extracted", "tt code 0 against"): "miss: 2.072 pF against 1.907 pF (+8.6 %), limit 5 %",
-    ("cap_array_b1", "extracted", "tt code 0 against"): "miss: 3.804 pF against 3.590 pF (+6.0 %), limit 5 %",
-    ("cap_array_b2", "extracted", "tt code 0 against"): "miss: 4.906 pF against 4.665 pF (+5.2 %), limit 5 %",
-    ("cap_array_a2", "extracted", "ss bit-4 switch R/X against"): "miss: 0.00604 against 0.00333, limit 45 %",
+    ("cap_array_a1", "extracted", "tt code 0 over"): "miss: 0.822 of nominal at tt, limit 0.80",
+    ("cap_array_a1", "extracted", "ss code 0 over"): "miss: 0.816 of nominal at ss, limit 0.80",
+    ("cap_array_a1", "extracted", "ff code 0 over"): "miss: 0.829 of nominal at ff, limit 0.80",
+    ("cap_array_b1", "extracted", "tt code 0 over"): "miss: 0.810 of nominal at tt, limit 0.80",
+    ("cap_array_b1", "extracted", "ss code 0 over"): "miss: 0.805 of nominal at ss, limit 0.80",
+    ("cap_array_b1", "extracted", "ff code 0 over"): "miss: 0.815 of nominal at ff, limit 0.80",
+    ("cap_array_b2", "extracted", "ff code 0 over"): "miss: 0.804 of nominal at ff, limit 0.80",
+    ("cap_array_a1", "extracted", "tt code 0 against"): "miss: 1.862 pF against 1.706 pF (+9.1 %), limit 5 %",
+    ("cap_array_b1", "extracted", "tt code 0 against"): "miss: 2.998 pF against 2.801 pF (+7.0 %), limit 5 %",
+    ("cap_array_b2", "extracted", "tt code 0 against"): "miss: 5.333 pF against 5.065 pF (+5.3 %), limit 5 %",
+    ("cap_array_a2", "extracted", "ss bit-4 switch R/X against"): "miss: 0.00586 against 0.00332 (+77 %), limit 45 %",
+    ("cap_array_b2", "extracted", "ss bit-4 switch R/X against"): "miss: 0.00491 against 0.00333 (+48 %), limit 45 %",
 }
 
 

@@ -5,7 +5,7 @@ import math
 
 import pytest
 
-from coast_sizer import cellbench
+from coast_sizer import cellbench, cli, design, kit
 from coast_sizer.filter import cell
 
 from conftest import CASES
@@ -118,6 +118,23 @@ def test_tail_fingers_of_an_extracted_netlist():
 def test_tail_of_a_netlist_with_net_pieces():
     assert cellbench.tail_devices(CASES / "gm_cell_net_pieces.spice") == [
         ("x0", "sg13_hv_nmos"), ("x1", "sg13_hv_nmos"), ("x6", "rppd")]
+
+
+def test_tail_of_the_gm_int_schematic():
+    assert cellbench.tail_devices("cells/gm_int.spice", "gm_int") == [("xmt", "sg13_hv_nmos"), ("xrt", "rppd")]
+
+
+def test_gm_int_benches_name_their_role(tmp_path):
+    table = design.load()
+    jobs = cellbench.corner_jobs(table, "cells/gm_int.spice", kit.corners()["tt"], tmp_path, name="gm_int")
+    for job in jobs:
+        assert "XDUT inp inn outp outn vbn 0 gm_int\n" in job.body
+        assert f".param it={table.cell('gm_int').it_ua:g}u" in job.header
+
+
+def test_gm_options_of_a_node_cell_exit_with_an_error(capsys):
+    assert cli.main(["bench", "bias", "--vcmi", "1.4"]) == 2
+    assert "bias takes none of --mismatch" in capsys.readouterr().err
 
 
 def test_cell_without_tail_fails():

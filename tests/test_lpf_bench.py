@@ -398,7 +398,9 @@ def test_command_fails_without_log(monkeypatch, capsys, tmp_path):
 # ------------------------------------------------------------------------------
 def test_design_file_resistors_are_positive(sized):
     sizes = {biquad: lpf.damping(sized, biquad) for biquad in ("A", "B")}
-    assert sizes == {"A": {"w_um": 2.0, "l_um": 223.5}, "B": {"w_um": 2.0, "l_um": 310.2}}
+    resistors = {biquad: sized.filter["biquads"][biquad]["damping_resistor"] for biquad in ("A", "B")}
+    assert sizes == {biquad: {"w_um": entry["w_um"], "l_um": entry["l_um"]} for biquad, entry in resistors.items()}
+    assert all(entry["l_um"] > 0 for entry in sizes.values())
 
 
 def test_short_resistor_passes():
@@ -466,8 +468,9 @@ def test_channel_gm_cells_and_signs(sized):
 
 def test_channel_damping_and_arrays(sized):
     instances = _instances(lpf.channel_lines(sized))
-    assert instances["XRQA"] == ["A1P", "A1N", "VSS", "rppd", "w=2u", "l=223.5u"]
-    assert instances["XRQB"] == ["B1P", "B1N", "VSS", "rppd", "w=2u", "l=310.2u"]
+    lengths = {biquad: sized.filter["biquads"][biquad]["damping_resistor"]["l_um"] for biquad in ("A", "B")}
+    assert instances["XRQA"] == ["A1P", "A1N", "VSS", "rppd", "w=2u", f"l={lengths['A']:g}u"]
+    assert instances["XRQB"] == ["B1P", "B1N", "VSS", "rppd", "w=2u", f"l={lengths['B']:g}u"]
     for array, pair in (("XCA1", "A1"), ("XCA2", "A2"), ("XCB1", "B1"), ("XCB2", "OUT")):
         assert instances[array][:7] == [f"{pair}P", f"{pair}N", "B0", "B1", "B2", "B3", "B4"]
 

@@ -1,11 +1,16 @@
 # ==============================================================================
-# test_lpf_shares.py  worst samples, model rewrite and group edits
+# test_lpf_shares.py  worst samples, group edits and offset variance
 # ==============================================================================
+import argparse
+import json
 import math
 import shutil
+from types import SimpleNamespace
 
+import numpy as np
 import pytest
 
+from coast_sizer import design
 from coast_sizer.cells import lpf_bench, lpf_shares
 from coast_sizer.cells.lpf_shares import Selector, SharesError
 
@@ -303,8 +308,11 @@ def test_groups_cover_the_block_once():
         own = lpf_shares.CHANNEL_CELLS[channel]
         assert all(path[0] == own for key, paths in chosen.items() if key not in ("other_channel", "bias")
                    for path in paths)
-        assert {path[-1] for path in chosen["hbt_xina"]} >= {"xqa1", "xqb55"}
-        assert [len(chosen[f"hbt_{cell}"]) for cell in lpf_shares.TRANSCONDUCTORS] == [112, 112, 110, 112, 112, 110]
+        sized = design.load()
+        cell_n, integrator_n = sized.cell("gm_cell").n, sized.cell("gm_int").n
+        assert {path[-1] for path in chosen["hbt_xina"]} >= {"xqa1", f"xqb{cell_n}"}
+        assert [len(chosen[f"hbt_{cell}"]) for cell in lpf_shares.TRANSCONDUCTORS] == \
+            [2 * cell_n, 2 * cell_n, 2 * integrator_n, 2 * cell_n, 2 * cell_n, 2 * integrator_n]
 
 
 def test_overlapping_groups_fail():
@@ -343,3 +351,384 @@ def test_table_names_the_sample_and_sums_the_shares():
     assert "| Group | Offset without it (mV) | Share (%) |" in lines
     assert "| Bias cell (XB) | 1.5000 | 25.0 |" in lines
     assert "The shares sum to 75.0 %." in lines
+
+
+# ------------------------------------------------------------------------------
+# Variance over one corner's samples
+# ------------------------------------------------------------------------------
+SIZER_KEYS = ("hbt_in_A", "hbt_fb_A", "hbt_int_A", "hbt_in_B", "hbt_fb_B", "hbt_int_B",
+              "degeneration", "load_sources")
+
+
+def _case(name):
+    return json.loads((CASES / name).read_text())
+
+
+def _measured(total=1.0, **sigmas):
+    """Statistics of a made-up study, every group at 1 uV unless given."""
+    groups = {key: {"mean_mv": 0.0, "sigma_mv": sigmas.get(key, 0.001)} for key in lpf_shares.VARIANCE_GROUPS}
+    return {"offset_sigma_mv": total, "groups": groups}
+
+
+def _sizer(**sigmas):
+    """Sizer's sigmas in mV by the study's keys, every group at 1 uV unless given."""
+    return {key: sigmas.get(key, 0.001) for key in lpf_shares.SIZER_GROUPS.values()}
+
+
+def _verdict(rows, key):
+    return next(row["verdict"] for row in rows if row["group"] == key)
+
+
+def test_variance_groups_are_groups_of_the_study():
+    keys = [group.key for group in lpf_shares.groups("i")]
+    assert set(lpf_shares.VARIANCE_GROUPS) <= set(keys)
+    assert set(lpf_shares.SIZER_GROUPS.values()) <= set(lpf_shares.VARIANCE_GROUPS)
+
+
+def test_spread_of_the_case():
+    measured = lpf_shares.spread(_case("lpf_variance_measured.json"))
+    assert measured["samples"] == 3
+    assert measured["offset_sigma_mv"] == pytest.approx(1.0)
+    assert measured["groups"]["hbt_xinb"]["sigma_mv"] == pytest.approx(0.5)
+    assert measured["groups"]["load_feedback"]["sigma_mv"] == pytest.approx(0.01)
+    assert measured["variance_sum_mv2"] == pytest.approx(0.9355)
+    assert measured["variance_residual"] == pytest.approx(1 - 0.9355)
+
+
+def test_part_is_signed():
+    data = _case("lpf_variance_measured.json")
+    measured = lpf_shares.spread(data)
+    assert measured["groups"]["hbt_xinb"]["mean_mv"] == pytest.approx(0.0)
+    data["samples"][0]["without_mv"]["hbt_xinb"] = data["samples"][0]["rerun_offset_mv"] + 0.5
+    assert lpf_shares.spread(data)["groups"]["hbt_xinb"]["mean_mv"] == pytest.approx(-1 / 3)
+
+
+def test_rerun_that_misses_the_baseline_fails():
+    with pytest.raises(SharesError, match="sample 2: the rerun with every device on gave -0.798900 mV"):
+        lpf_shares.spread(_case("lpf_variance_rerun_off.json"))
+
+
+def test_sample_without_a_group_fails():
+    with pytest.raises(SharesError, match="sample 3 has no rerun without load_feedback"):
+        lpf_shares.spread(_case("lpf_variance_no_group.json"))
+
+
+def test_garbled_rerun_fails():
+    with pytest.raises(SharesError, match="sample 1: tails is not a number"):
+        lpf_shares.spread(_case("lpf_variance_garbled.json"))
+
+
+def test_one_sample_has_no_spread():
+    data = _case("lpf_variance_measured.json")
+    data["samples"] = data["samples"][:1]
+    with pytest.raises(SharesError, match="fewer than two samples"):
+        lpf_shares.spread(data)
+
+
+def test_corner_without_samples_fails(tmp_path):
+    runs = _runs(tmp_path, ff_sample_1="lpf_shares_log_i_large.txt", ff_sample_2="lpf_shares_log_i_small.txt")
+    with pytest.raises(SharesError, match=r"no sample folder at corner ss \(corners found: ff\)"):
+        lpf_shares.corner_samples(lpf_shares.find_samples(runs), "ss")
+
+
+def test_corner_of_one_sample_fails(tmp_path):
+    runs = _runs(tmp_path, ss_sample_1="lpf_shares_log_i_large.txt")
+    with pytest.raises(SharesError, match="1 sample, and a sigma needs two"):
+        lpf_shares.corner_samples(lpf_shares.find_samples(runs), "ss")
+
+
+def test_sample_folder_without_figures_fails(tmp_path):
+    runs = _runs(tmp_path, ss_sample_1="lpf_shares_log_i_large.txt", ss_sample_2="lpf_variance_log_no_figures.txt")
+    with pytest.raises(SharesError, match="ss_sample_2/run.log gives no offset_i_mv or offset_q_mv"):
+        lpf_shares.corner_samples(lpf_shares.find_samples(runs), "ss")
+
+
+# ------------------------------------------------------------------------------
+# Sizer's sigmas
+# ------------------------------------------------------------------------------
+def test_sizer_sigmas_by_study_keys():
+    sigmas = lpf_shares.sizer_sigmas({name: np.array([value]) for name, value in
+                                      _case("lpf_variance_sizer.json").items()})
+    assert sigmas["hbt_xinb"] == pytest.approx(0.48)
+    assert sigmas["hbt_xintb"] == pytest.approx(0.31)
+    assert sigmas["load_sources"] == pytest.approx(0.47)
+
+
+def test_sizer_missing_a_group_fails():
+    with pytest.raises(SharesError, match="the sizer gives no hbt_fb_B"):
+        lpf_shares.sizer_sigmas(_case("lpf_variance_sizer_no_group.json"))
+
+
+def test_sizer_with_an_unknown_group_fails():
+    with pytest.raises(SharesError, match="does not know: tails"):
+        lpf_shares.sizer_sigmas({**_case("lpf_variance_sizer.json"), "tails": 1e-5})
+
+
+def test_sizer_with_two_values_fails():
+    groups = {**_case("lpf_variance_sizer.json"), "hbt_in_A": np.array([1e-4, 2e-4])}
+    with pytest.raises(SharesError, match="hbt_in_A holds 2 values"):
+        lpf_shares.sizer_sigmas(groups)
+
+
+def test_sizer_with_a_garbled_value_fails():
+    with pytest.raises(SharesError, match="degeneration is not a number"):
+        lpf_shares.sizer_sigmas({**_case("lpf_variance_sizer.json"), "degeneration": np.array([math.nan])})
+
+
+def test_sizer_without_the_cells_file_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(lpf_shares.problem, "CELLS", tmp_path / "cells.json")
+    with pytest.raises(SharesError, match="cells.json, which does not exist"):
+        lpf_shares.sizer_groups("ss")
+
+
+def test_sizer_that_misses_an_entry_of_its_inputs_fails(tmp_path, monkeypatch):
+    (tmp_path / "cells.json").write_text("{}")
+    monkeypatch.setattr(lpf_shares.problem, "CELLS", tmp_path / "cells.json")
+    monkeypatch.setattr(lpf_shares.design, "load", lambda path: {})
+    monkeypatch.setattr(lpf_shares.sizing, "point", lambda table: ({}, True))
+    monkeypatch.setattr(lpf_shares, "processes", lambda: {})
+
+    def evaluate(x, processes, damping_cell):
+        raise KeyError("drop_v")
+    monkeypatch.setattr(lpf_shares.problem, "evaluate", evaluate)
+    with pytest.raises(SharesError, match="the sizer found no entry 'drop_v' in its inputs"):
+        lpf_shares.sizer_groups("ss")
+
+
+def _design(**sizes):
+    """A design table whose gm_cell is that of the case netlist unless given."""
+    drawn = {"n": 1, "re_w_um": 2.0, "re_l_um": 60.18, "tail_w_um": 25.0, "tail_l_um": 1.0, **sizes}
+    return SimpleNamespace(cells={"gm_cell": SimpleNamespace(**drawn)})
+
+
+def test_samples_of_the_design_pass():
+    cells = (CASES / "lpf_shares_cells.spice").read_text()
+    assert lpf_shares.design_mismatches(cells, _design()) == []
+
+
+def test_samples_of_another_design_fail():
+    cells = (CASES / "lpf_shares_cells.spice").read_text()
+    assert lpf_shares.design_mismatches(cells, _design(n=2, re_l_um=60.2)) == [
+        "gm_cell n is 1 in the samples and 2 in the design file",
+        "gm_cell XREP l is 60.18 um in the samples and 60.2 um in the design file"]
+
+
+def test_design_cell_missing_from_the_samples_fails():
+    cells = (CASES / "lpf_shares_cells.spice").read_text()
+    table = _design()
+    table.cells["gm_int"] = table.cells["gm_cell"]
+    assert lpf_shares.design_mismatches(cells, table) == ["the samples hold no subcircuit gm_int"]
+
+
+def test_samples_of_two_netlists_fail(tmp_path):
+    for number, text in ((1, "* one\n"), (2, "* two\n")):
+        (tmp_path / f"ss_sample_{number}").mkdir()
+        (tmp_path / f"ss_sample_{number}" / "cells.spice").write_text(text)
+    with pytest.raises(SharesError, match="2 different netlists"):
+        lpf_shares.sample_netlist([tmp_path / "ss_sample_1", tmp_path / "ss_sample_2"])
+
+
+def test_sample_without_its_netlist_fails(tmp_path):
+    with pytest.raises(SharesError, match="ss_sample_1/cells.spice does not exist"):
+        lpf_shares.sample_netlist([tmp_path / "ss_sample_1"])
+
+
+# ------------------------------------------------------------------------------
+# Agreement with the sizer
+# ------------------------------------------------------------------------------
+@pytest.mark.parametrize("ratio, verdict", [(1.1499, "pass"), (1.1501, "MISS"), (0.8501, "pass"), (0.8499, "MISS")])
+def test_group_within_fifteen_percent(ratio, verdict):
+    rows, checks, _ = lpf_shares.compare(_measured(hbt_xinb=0.5), _sizer(hbt_xinb=0.5 / ratio))
+    assert _verdict(rows, "hbt_xinb") == verdict
+    check = next(check for check in checks if check.name.startswith("hbt_xinb"))
+    assert check.passed == (verdict == "pass")
+
+
+@pytest.mark.parametrize("ratio, passed", [(1.1499, True), (1.1501, False), (0.8501, True), (0.8499, False)])
+def test_root_sum_within_fifteen_percent(ratio, passed):
+    sizer = _sizer(hbt_xinb=0.6, degeneration=0.8)
+    root = math.sqrt(sum(value**2 for value in sizer.values()))
+    rows, checks, found = lpf_shares.compare(_measured(total=root * ratio), sizer)
+    assert found == pytest.approx(root)
+    assert checks[-1].name == "offset sigma against the sizer's root sum"
+    assert checks[-1].passed is passed
+
+
+def test_group_just_at_ten_percent_is_checked():
+    rows, checks, _ = lpf_shares.compare(_measured(total=1.0, hbt_xfba=0.1001), _sizer(hbt_xfba=0.05))
+    assert _verdict(rows, "hbt_xfba") == "MISS"
+    assert [check.name for check in checks if not check.passed][0].startswith("hbt_xfba")
+
+
+def test_group_just_below_ten_percent_is_not_checked():
+    rows, checks, _ = lpf_shares.compare(_measured(total=1.0, hbt_xfba=0.0999), _sizer(hbt_xfba=0.05))
+    assert _verdict(rows, "hbt_xfba") == "not checked"
+    assert not any(check.name.startswith("hbt_xfba") for check in checks)
+
+
+def test_group_without_a_sizer_term_fails_where_checked():
+    rows, checks, _ = lpf_shares.compare(_measured(total=1.0, tails=0.2), _sizer())
+    assert _verdict(rows, "tails") == "MISS"
+    assert next(check for check in checks if check.name.startswith("tails")).limit == "no sizer term"
+
+
+def test_order_of_the_groups_does_not_matter():
+    measured = _measured(total=1.0, hbt_xinb=0.5, degeneration=0.45, load_sources=0.4)
+    sizer = _sizer(hbt_xinb=0.48, degeneration=0.5, load_sources=0.3)
+    backwards = {**measured, "groups": dict(reversed(measured["groups"].items()))}
+    first = lpf_shares.compare(measured, sizer)
+    second = lpf_shares.compare(backwards, dict(reversed(sizer.items())))
+    assert first == second
+    assert [row["group"] for row in second[0]] == list(lpf_shares.VARIANCE_GROUPS)
+    assert _verdict(second[0], "load_sources") == "MISS"
+
+
+def test_sizer_order_of_its_own_names_does_not_matter():
+    groups = _case("lpf_variance_sizer.json")
+    assert lpf_shares.sizer_sigmas(groups) == lpf_shares.sizer_sigmas(dict(reversed(groups.items())))
+
+
+def test_no_prediction_fails_every_check():
+    rows, checks, root = lpf_shares.compare(_measured(hbt_xinb=0.5), None)
+    assert root is None
+    assert checks and not any(check.passed for check in checks)
+    assert _verdict(rows, "hbt_xinb") == "MISS"
+
+
+def test_sizer_at_zero_for_a_checked_group_fails():
+    rows, _, _ = lpf_shares.compare(_measured(hbt_xinb=0.5), _sizer(hbt_xinb=0.0))
+    assert _verdict(rows, "hbt_xinb") == "MISS"
+
+
+# ------------------------------------------------------------------------------
+# Variance report and command
+# ------------------------------------------------------------------------------
+def _arguments(tmp_path, measured):
+    return argparse.Namespace(corner="ss", runs="build/signoff/lpf/spec/mc", out=str(tmp_path / "reruns"),
+                              jobs=1, measured=str(measured), design="design/lpf.json",
+                              table=str(tmp_path / "variance.md"), json=str(tmp_path / "variance.json"),
+                              argv=["variance", "--corner", "ss", "--measured", str(measured)])
+
+
+def test_report_of_the_case(tmp_path, monkeypatch):
+    monkeypatch.setattr(lpf_shares, "check_design", lambda cells, path: None)
+    monkeypatch.setattr(lpf_shares, "sample_netlist", lambda folders: "")
+    monkeypatch.setattr(lpf_shares, "sizer_groups", lambda corner, design: _case("lpf_variance_sizer.json"))
+    code = lpf_shares.variance(_arguments(tmp_path, CASES / "lpf_variance_measured.json"))
+    lines = (tmp_path / "variance.md").read_text().splitlines()
+    assert lines[0] == "# Offset variance of the device groups of lpf_iq at ss"
+    assert lines[2].startswith("Made by `coast-sizer variance --corner ss --measured ")
+    assert lines[2].endswith("in `build/signoff/lpf/spec/mc`, rerun in `build/shares/variance` by "
+                             "`coast-sizer variance --corner ss`.")
+    assert "| Group | Measured sigma (mV) | Sizer's sigma (mV) | Ratio | Verdict |" in lines
+    assert "| HBT pair of XINB, biquad B input | 0.5000 | 0.4800 | 1.042 | pass |" in lines
+    assert "With 3 samples a measured sigma has a standard error of about 50.0 %, so a correct sizer term " \
+           "still misses the 15 % limit with a probability of about 76 %." in lines
+    assert "| Tails of the six transconductors | 0.0200 | – | – | not checked |" in lines
+    assert any(line.startswith("| Offset | 1.0000 | ") and line.endswith(" | pass |") for line in lines)
+    data = json.loads((tmp_path / "variance.json").read_text())
+    assert data["sizer"]["sigmas_mv"]["hbt_xinb"] == pytest.approx(0.48)
+    assert code == 0
+
+
+def test_report_without_the_sizer_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(lpf_shares, "check_design", lambda cells, path: None)
+    monkeypatch.setattr(lpf_shares, "sample_netlist", lambda folders: "")
+    monkeypatch.setattr(lpf_shares.problem, "CELLS", tmp_path / "cells.json")
+    code = lpf_shares.variance(_arguments(tmp_path, CASES / "lpf_variance_measured.json"))
+    text = (tmp_path / "variance.md").read_text()
+    assert "The sizer gave no prediction (the sizer's prediction needs " in text
+    assert "| HBT pair of XINB, biquad B input | 0.5000 | – | – | MISS |" in text
+    data = json.loads((tmp_path / "variance.json").read_text())
+    assert data["checks"][-1]["expected"] is None and not data["checks"][-1]["passed"]
+    assert code == 1
+
+
+def test_report_of_another_design_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(lpf_shares, "sample_netlist", lambda folders: (CASES / "lpf_shares_cells.spice").read_text())
+    monkeypatch.setattr(lpf_shares.design, "load", lambda path: _design(n=2))
+    monkeypatch.setattr(lpf_shares, "sizer_groups", lambda corner, design: _case("lpf_variance_sizer.json"))
+    code = lpf_shares.variance(_arguments(tmp_path, CASES / "lpf_variance_measured.json"))
+    text = (tmp_path / "variance.md").read_text()
+    assert "The sizer gave no prediction (the samples were run on another design than design/lpf.json: " \
+           "gm_cell n is 1 in the samples and 2 in the design file)" in text
+    assert code == 1
+
+
+def test_report_of_another_corner_fails(tmp_path):
+    arguments = _arguments(tmp_path, CASES / "lpf_variance_measured.json")
+    arguments.corner = "ff"
+    with pytest.raises(SharesError, match="holds corner ss, not ff"):
+        lpf_shares.variance(arguments)
+
+
+def test_garbled_variance_file_fails(tmp_path):
+    path = tmp_path / "variance.json"
+    path.write_text('{"corner": "ss", "samples": [')
+    with pytest.raises(SharesError, match="not valid JSON"):
+        lpf_shares.read_variance(path)
+
+
+# ------------------------------------------------------------------------------
+# Reruns of the variance study, with ngspice stood in for
+# ------------------------------------------------------------------------------
+def _corner(tmp_path, monkeypatch, offsets, seeds=None):
+    kit_folder = tmp_path / "kit"
+    kit_folder.mkdir()
+    monkeypatch.setattr(lpf_shares, "model_folder", lambda: kit_folder)
+    monkeypatch.setattr(lpf_shares, "copy_models", lambda target: {})
+    cells = _block()
+    samples = []
+    for number, offset in enumerate(offsets, 1):
+        folder = tmp_path / "runs" / f"ss_sample_{number}"
+        folder.mkdir(parents=True)
+        seed = seeds[number - 1] if seeds else number
+        (folder / "run.sp").write_text(DECK.replace("/kit/models", kit_folder.as_posix())
+                                       .replace("seed=5", f"seed={seed}"))
+        (folder / "cells.spice").write_text(cells)
+        samples.append(lpf_shares.Sample("ss", number, folder, {"i": offset, "q": 0.5}))
+    return samples
+
+
+def _stand_in(offsets, parts, baseline_error=0.0):
+    """Offsets by run folder, as ngspice would print them."""
+    def run(job):
+        number = int(job.folder.parent.name.rsplit("_", 1)[1])
+        offset = offsets[number - 1]
+        if job.folder.name == "all":
+            return {"i": offset + (baseline_error if number == 2 else 0.0), "q": 0.5}
+        return {"i": offset - parts[job.folder.name] * (-1) ** number, "q": 0.5}
+    return run
+
+
+def test_reruns_give_each_sample_its_parts(tmp_path, monkeypatch):
+    offsets = [1.0, -0.5, 0.25]
+    parts = {key: 0.01 * (index + 1) for index, key in enumerate(lpf_shares.VARIANCE_GROUPS)}
+    samples = _corner(tmp_path, monkeypatch, offsets)
+    monkeypatch.setattr(lpf_shares, "rerun", _stand_in(offsets, parts))
+    studies = lpf_shares.run_variance(samples, tmp_path / "out", CASES / "lpf_shares_log_i_large.txt", workers=1)
+    data = lpf_shares.variance_data(studies, "ss", tmp_path / "runs", tmp_path / "out", "test")
+    measured = lpf_shares.spread(data)
+    assert [row["seed"] for row in data["samples"]] == [1, 2, 3]
+    assert measured["groups"]["bias"]["mean_mv"] == pytest.approx(-0.11 / 3)
+    assert measured["groups"]["hbt_xina"]["sigma_mv"] == pytest.approx(0.01 * math.sqrt(4 / 3))
+
+
+def test_reruns_stop_where_a_baseline_is_not_reproduced(tmp_path, monkeypatch):
+    offsets = [1.0, -0.5, 0.25]
+    samples = _corner(tmp_path, monkeypatch, offsets)
+    folders = []
+
+    def run(job):
+        folders.append(job.folder.name)
+        return _stand_in(offsets, {}, baseline_error=0.0011)(job)
+    monkeypatch.setattr(lpf_shares, "rerun", run)
+    with pytest.raises(SharesError, match="ss_sample_2: with the rewritten models the I offset"):
+        lpf_shares.run_variance(samples, tmp_path / "out", CASES / "lpf_shares_log_i_large.txt", workers=1)
+    assert folders == ["all"] * 3
+
+
+def test_reruns_of_samples_that_share_a_seed_fail(tmp_path, monkeypatch):
+    samples = _corner(tmp_path, monkeypatch, [1.0, -0.5, 0.25], seeds=[4, 7, 4])
+    with pytest.raises(SharesError, match="share the seeds 4"):
+        lpf_shares.run_variance(samples, tmp_path / "out", CASES / "lpf_shares_log_i_large.txt", workers=1)

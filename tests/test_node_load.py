@@ -23,7 +23,22 @@ def test_cmfb_tail_keys_and_current():
     tail = node_load.cmfb_tail(design.load())
     assert set(tail) == {"w_um", "l_um", "ng", "rs_w_um", "rs_l_um", "current_ua"}
     loads = design.load().filter["node_loads"]
-    assert tail["current_ua"] == pytest.approx(node_load.TAIL_SHARE * max(n["current_ua"] for n in loads.values()))
+    assert tail["current_ua"] == pytest.approx(max(n["cmfb"]["current_ua"] for n in loads.values()))
+
+
+@pytest.mark.parametrize("name, node", [("node_load1", "A1"), ("node_load2", "A2")])
+def test_every_cmfb_tail_shares_the_gate_line(name, node):
+    # equal current density and equal degeneration drop give every tail the VBC of the replica
+    reference, tail = node_load.cmfb_tail(design.load()), node_load.cmfb_tail(design.load(), name)
+    assert tail["current_ua"] == pytest.approx(design.load().filter["node_loads"][node]["cmfb"]["current_ua"])
+    assert tail["w_um"] / tail["current_ua"] == pytest.approx(reference["w_um"] / reference["current_ua"])
+    assert tail["rs_l_um"] * tail["current_ua"] == pytest.approx(reference["rs_l_um"] * reference["current_ua"],
+                                                                  rel=1e-3)
+
+
+def test_cmfb_tail_off_the_finger_grid_fails():
+    with pytest.raises(Exception, match="finger grid"):
+        node_load._tail(12.0)
 
 
 @pytest.mark.parametrize("name, node", [("node_load1", "A1"), ("node_load2", "A2")])
@@ -63,8 +78,10 @@ def test_unknown_cell_fails():
 def test_limits_just_past_and_inside():
     assert not node_load.above("pm", 44.99, node_load.PHASE_MARGIN_DEG).passed
     assert node_load.above("pm", 45.01, node_load.PHASE_MARGIN_DEG).passed
-    assert not node_load.above("ugf", 4.99e6, node_load.UGF_MIN_HZ).passed
-    assert node_load.above("ugf", 5.01e6, node_load.UGF_MIN_HZ).passed
+    assert not node_load.above("ugf", 0.999e6, node_load.UGF_MIN_HZ).passed
+    assert node_load.above("ugf", 1.001e6, node_load.UGF_MIN_HZ).passed
+    assert not node_load.above("ugf", 4.99e6, node_load.UGF_TARGET_HZ).passed
+    assert node_load.above("ugf", 5.01e6, node_load.UGF_TARGET_HZ).passed
     assert not cellbench.below("settle", 1.001e-6, node_load.SETTLE_MAX_S).passed
     assert cellbench.below("settle", 0.999e-6, node_load.SETTLE_MAX_S).passed
     assert not cellbench.below("ringing", 0.301, node_load.RINGING_MAX).passed
@@ -183,7 +200,7 @@ def test_worst_picks_in_both_orders(order):
     assert (values["settle_worst_s"], values["settle_worst_at"]) == (3e-7, "b1 code 31")
     assert (values["ringing_worst"], values["ringing_worst_at"]) == (0.2, "a1 code 0")
     failed = [check.name for check in checks if not check.passed]
-    assert failed == ["ff least unity-gain frequency (b1 code 31)"]
+    assert failed == ["ff least UGF against the 5 MHz target (b1 code 31)"]
 
 
 def test_saturation_margin_picks_the_smaller_side():
@@ -249,10 +266,8 @@ ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ("tt", "ss", "ff")
 RESULTS = {}
 
-UGF_MISS = {"node_load1": "miss: least UGF 2.6 (ss) to 3.9 MHz (ff) at b1 code 31 on both netlists, 5 MHz asked",
-            "node_load2": "miss: least UGF 1.1 (ss) to 1.7 MHz (ff) at a2 code 31 on both netlists, 5 MHz asked"}
-ROUT_MISS = {"node_load1": "miss: Rout 44.6 MOhm at tt and 31.1 at ss on both netlists, sizer's 59.5 and 54.7",
-             "node_load2": "miss: Rout 106 MOhm at tt and 74.7 at ss on both netlists, sizer's 139 and 133"}
+UGF_MISS = {"node_load1": "miss of the 5 MHz target: least UGF UGF1_TEXT at b1 code 31 on both netlists",
+            "node_load2": "miss of the 5 MHz target: least UGF UGF2_TEXT at a2 code 31 on both netlists"}
 
 
 def _netlist(name, view):
@@ -285,6 +300,12 @@ def _check(checks, start):
     return found[0]
 
 
+def _named(checks, *parts):
+    found = [check for check in checks if all(part in check.name for part in parts)]
+    assert len(found) == 1, f"{len(found)} checks hold {parts}"
+    return found[0]
+
+
 def _cases(marks=lambda name, corner: ()):
     return [pytest.param(name, view, corner, id=f"{name}-{view}-{corner}", marks=list(marks(name, corner)))
             for name in NAMES for view in ("schematic", "extracted") for corner in CORNERS]
@@ -294,20 +315,22 @@ def _ugf_marks(name, corner):
     return [pytest.mark.xfail(reason=UGF_MISS[name], strict=True)]
 
 
-def _rout_marks(name, corner):
-    return [pytest.mark.xfail(reason=ROUT_MISS[name], strict=True)] if corner in ("tt", "ss") else []
-
-
 @pytest.mark.parametrize("name, view, corner", _cases())
 def test_phase_margin(name, view, corner, tmp_path_factory):
     _, checks = _bench(name, view, tmp_path_factory)
     assert _check(checks, f"{corner} least phase margin").passed
 
 
-@pytest.mark.parametrize("name, view, corner", _cases(_ugf_marks))
+@pytest.mark.parametrize("name, view, corner", _cases())
 def test_unity_gain_frequency(name, view, corner, tmp_path_factory):
     _, checks = _bench(name, view, tmp_path_factory)
     assert _check(checks, f"{corner} least unity-gain frequency").passed
+
+
+@pytest.mark.parametrize("name, view, corner", _cases(_ugf_marks))
+def test_unity_gain_frequency_target(name, view, corner, tmp_path_factory):
+    _, checks = _bench(name, view, tmp_path_factory)
+    assert _check(checks, f"{corner} least UGF against the 5 MHz target").passed
 
 
 @pytest.mark.parametrize("name, view, corner", _cases())
@@ -324,7 +347,7 @@ def test_output_common_mode_and_saturation(name, view, corner, tmp_path_factory)
     assert _check(checks, f"{corner} load VSD over VDSsat").passed
 
 
-@pytest.mark.parametrize("name, view, corner", _cases(_rout_marks))
+@pytest.mark.parametrize("name, view, corner", _cases())
 def test_rout_against_the_sizer(name, view, corner, tmp_path_factory):
     _, checks = _bench(name, view, tmp_path_factory)
     assert _check(checks, f"{corner} differential Rout").passed
@@ -341,7 +364,25 @@ def test_mismatch_sigma_against_the_sizer(name, tmp_path_factory):
 def test_loop_gain_against_hand_and_current_injection(name, view, tmp_path_factory):
     _, checks = _bench(name, view, tmp_path_factory)
     assert _check(checks, "tt |T| f at 1 MHz").passed
-    assert _check(checks, "tt UGF").passed
+    assert _named(checks, "by current against voltage injection").passed
+
+
+@pytest.mark.parametrize("name, view", [(name, view) for name in NAMES for view in ("schematic", "extracted")])
+def test_loop_against_the_sizers_model(name, view, tmp_path_factory):
+    # the sizer's loop model within 20 % and 5 degrees at the code of least capacitance
+    _, checks = _bench(name, view, tmp_path_factory)
+    ugf = _named(checks, "UGF", "against the sizer's loop model")
+    margin = _named(checks, "phase margin", "against the sizer's loop model")
+    assert ugf.passed, ugf
+    assert margin.passed, margin
+
+
+def test_model_margin_check_just_inside_and_past():
+    assert node_load.within_degrees("pm", 50.0, 45.01, 5.0).passed
+    assert not node_load.within_degrees("pm", 50.0, 44.99, 5.0).passed
+    assert not node_load.within_degrees("pm", 44.99, 50.0, 5.0).passed
+    with pytest.raises(cellbench.BenchError):
+        node_load.within_degrees("pm", float("nan"), 50.0, 5.0)
 
 
 @pytest.mark.parametrize("name", NAMES)

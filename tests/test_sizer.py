@@ -3,6 +3,7 @@
 # ==============================================================================
 import json
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -387,21 +388,40 @@ def test_shorted_degeneration_of_biquad_a_integrator_leaves_the_window(sized):
 # Size limits, just past and just inside
 # ------------------------------------------------------------------------------
 def test_hbt_count_limit_just_past_and_inside(sized, monkeypatch):
-    x, _, _, _, _, states = sized
+    x, _, _, trim, _, states = sized
     count = int(problem.hbt_count(states["tt"])[0])
     monkeypatch.setattr(problem, "FILTER_HBT_LIMIT", count - 1)
-    assert problem.size_limits(x, states)[-1][0] > 0
+    assert problem.size_limits(x, states, trim)[problem.SIZE_LIMITS.index("hbt_count")][0] > 0
     monkeypatch.setattr(problem, "FILTER_HBT_LIMIT", count)
-    assert problem.size_limits(x, states)[-1][0] <= 0
+    assert problem.size_limits(x, states, trim)[problem.SIZE_LIMITS.index("hbt_count")][0] <= 0
 
 
 def test_re_half_length_limit_just_past_and_inside(sized, monkeypatch):
-    x, _, _, _, _, states = sized
+    x, _, _, trim, _, states = sized
     longest = max(float(states["tt"].role[role]["re_l"][0]) for role in problem.ROLES)
     monkeypatch.setattr(problem, "RE_HALF_LENGTH_MAX_UM", longest * (1 - 1e-6))
-    assert max(value[0] for value in problem.size_limits(x, states)[1:3]) > 0
+    assert max(value[0] for value in problem.size_limits(x, states, trim)[1:3]) > 0
     monkeypatch.setattr(problem, "RE_HALF_LENGTH_MAX_UM", longest * (1 + 1e-6))
-    assert max(value[0] for value in problem.size_limits(x, states)[1:3]) <= 0
+    assert max(value[0] for value in problem.size_limits(x, states, trim)[1:3]) <= 0
+
+
+@pytest.mark.parametrize("spares, broken", [(-1, True), (0, False), (4, False), (5, True)])
+def test_array_floorplan_limit_just_past_and_inside(sized, monkeypatch, spares, broken):
+    from coast_sizer.cells import cap_array
+
+    x, _, _, trim, _, states = sized
+    monkeypatch.setattr(cap_array, "fixed_part", lambda *args: (0, np.full(1, float(spares))))
+    assert (problem.array_floorplan(states["tt"], trim)[0] > 0) == broken
+
+
+def test_array_floorplan_agrees_with_the_netlist_writer(sized):
+    from coast_sizer.cells import cap_array
+
+    # the committed design's arrays are drawn, so the sizer must find them inside
+    x, _, _, trim, _, states = sized
+    table = design_file.load("design/lpf.json")
+    assert all(0 <= cap_array.sizes(table, name).spares <= cap_array.SPARES_MAX for name in cap_array.ARRAYS)
+    assert problem.array_floorplan(states["tt"], trim)[0] <= 0
 
 
 def test_hbt_count_follows_the_floorplan(sized):
@@ -428,3 +448,55 @@ def test_reported_g_c_and_r_give_the_butterworth_biquads():
         damping = 1 / entry["damping_resistor"]["r_ohm"] if "damping_resistor" in entry else first
         assert omega / (2 * math.pi) == pytest.approx(1e6, rel=0.005), biquad
         assert omega * node1 / damping == pytest.approx(float(q), rel=0.005), biquad
+
+
+# ------------------------------------------------------------------------------
+# Rounds of the read-back
+# ------------------------------------------------------------------------------
+def _built_point():
+    characterised = problem.characterisation()
+    return characterised, characterised["design"]["variables"]
+
+
+def _phase_bounds(limit):
+    bounds = [bound for bound in problem.bounds() if bound.name != "cm_phase"]
+    return bounds + [problem.Bound("cm_phase", "cm_pm_deg", limit, None, 45.0, "common-mode loop")]
+
+
+def test_resume_keeps_a_built_point_that_meets_every_bound(processes):
+    characterised, built = _built_point()
+    outcome = problem.resume(processes, False, problem.bounds(), characterised, built)
+    assert outcome.x == {name: float(value) for name, value in built.items()}
+
+
+def test_resume_moves_a_built_point_just_past_a_bound(processes):
+    characterised, built = _built_point()
+    x = {name: np.array([value]) for name, value in built.items()}
+    by_corner, _, _, _ = problem.evaluate(x, processes, False, characterised)
+    least = min(float(figures["cm_pm_deg"][0]) for figures in by_corner.values())
+    outcome = problem.resume(processes, False, _phase_bounds(least + 0.3), characterised, built)
+    assert outcome.x != {name: float(value) for name, value in built.items()}
+    assert min(float(figures["cm_pm_deg"][0]) for figures in outcome.by_corner.values()) >= least + 0.3
+
+
+def test_resume_fails_where_no_step_reaches_the_bounds(processes):
+    characterised, built = _built_point()
+    with pytest.raises(problem.SizingError, match="size it afresh"):
+        problem.resume(processes, False, _phase_bounds(89.0), characterised, built, rounds=2)
+
+
+def test_encode_refuses_a_point_off_its_grid_or_short_of_a_variable():
+    _, built = _built_point()
+    assert problem.encode(built).shape == (len(problem.variables()),)
+    with pytest.raises(problem.SizingError, match="off its grid"):
+        problem.encode({**built, "gm_cell.it_ua": built["gm_cell.it_ua"] + 0.1})
+    with pytest.raises(problem.SizingError, match="no variable load2.steer"):
+        problem.encode({name: value for name, value in built.items() if name != "load2.steer"})
+
+
+def test_committed_design_is_the_built_point():
+    # the design file was sized from the cells built at its own variables
+    characterised, built = _built_point()
+    table = json.loads(Path("design/lpf.json").read_text())
+    assert table["filter"]["variables"] == built
+    assert table["characterisation"]["sha256"] == characterised["stamp"]["sha256"]

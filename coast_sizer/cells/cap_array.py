@@ -6,6 +6,8 @@ import math
 from dataclasses import dataclass
 from pathlib import Path
 
+import numpy as np
+
 from coast_sizer.design import DesignError
 
 PORTS = "OUTP OUTN B0 B1 B2 B3 B4 VSS"
@@ -35,12 +37,10 @@ MIM_MAX_UM    = 28.0    # plate below the 30 um slit width
 PLATE_UM      = 0.6     # Metal5 plate beyond the MIM
 
 # The wiring that does not switch (plates to the shields, spines, floating
-# units' plates) adds a differential capacitance close to this figure times
-# the plate perimeter, from the extraction of all four arrays at tt. The
-# fixed part gives up that many LSBs to spare units, whose plates are both
-# on one output.
-WIRING_FF_UM  = 2.0
-SPARES_MAX    = 2
+# units' plates) is read back from the extracted array by the sizer, which
+# sizes the array net of it. The fixed part is therefore drawn at the design
+# value, and the positions it leaves free hold spare units, whose plates are
+# both on one output.
 
 # ------------------------------------------------------------------------------
 # Floorplan
@@ -62,7 +62,10 @@ QUADRANT = (
 )
 ROWS_HALF    = len(QUADRANT)
 COLUMNS_HALF = len(QUADRANT[0])
-SPARE_PLACE  = (2, 0)
+
+# G units that spares replace, in order: row, column and half of the quadrant
+SPARE_PLACES = ((2, 0, "upper"), (2, 0, "lower"), (3, 1, "upper"), (3, 1, "lower"))
+SPARES_MAX   = len(SPARE_PLACES)
 
 
 @dataclass(frozen=True)
@@ -111,9 +114,11 @@ def inner_net(side, bit, row, column):
 def units(spares=0):
     """Every active unit of the array, row by row from the top left.
 
-    One spare replaces a G unit on each side in the upper half, two in
-    both halves.
+    Each spare replaces a G unit on each side, at the places of
+    SPARE_PLACES in turn.
     """
+    if not 0 <= spares <= SPARES_MAX:
+        raise DesignError(f"the floorplan holds 0 to {SPARES_MAX} spares, not {spares}")
     result = []
     for row in range(2 * ROWS_HALF):
         upper = row < ROWS_HALF
@@ -124,7 +129,7 @@ def units(spares=0):
             kind = QUADRANT[local_row][local_column]
             if kind == "0" and not upper:
                 kind = "G"
-            if (local_row, local_column) == SPARE_PLACE and (spares == 2 or (spares == 1 and upper)):
+            if (local_row, local_column, "upper" if upper else "lower") in SPARE_PLACES[:spares]:
                 kind = "S"
             side = "P" if right == upper else "N"
             if kind == "S":
@@ -139,14 +144,40 @@ def units(spares=0):
     return result
 
 
+def _fixed_positions():
+    """LSBs of the fixed part with no spare: a floating unit counts two, a G unit of each side one."""
+    placed = units(0)
+    return sum(unit.kind == "G" and unit.side == "P" for unit in placed) + 2 * sum(unit.kind == "F" for unit in placed)
+
+
 def switches(spares=0):
     """Inner node and bit of every switch, one under each trim unit half."""
     return [(unit.bottom, int(unit.kind)) for unit in units(spares) if unit.kind.isdigit()]
 
 
+FIXED_POSITIONS = _fixed_positions()
+
+
 # ------------------------------------------------------------------------------
 # Sizes
 # ------------------------------------------------------------------------------
+def fixed_part(code0_scale, lsb_scale):
+    """Drawn LSBs of the fixed part and the spares that fill its free positions.
+
+    Works on arrays too, for the sizer's floorplan bound.
+    """
+    fixed_lsb = np.round(np.asarray(code0_scale) / np.asarray(lsb_scale))
+    if fixed_lsb.ndim == 0:
+        fixed_lsb = int(fixed_lsb)
+    return fixed_lsb, FIXED_POSITIONS - fixed_lsb
+
+
+def unit_side(unit_ff, area_ff_um2, fringe_ff_um):
+    """Side of a square MIM unit of a given capacitance, um."""
+    perimeter = 4 * fringe_ff_um
+    return (-perimeter + np.sqrt(perimeter ** 2 + 4 * area_ff_um2 * np.asarray(unit_ff))) / (2 * area_ff_um2)
+
+
 def _design_value(table, key, where):
     value = table.get(key) if isinstance(table, dict) else None
     if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
@@ -176,15 +207,15 @@ def sizes(design, name):
     unit_pf = 2 * lsb_pf
     unit_ff = unit_pf * 1e3
     perimeter = 4 * mim.fringe_ff_um
-    side = (-perimeter + math.sqrt(perimeter ** 2 + 4 * mim.area_ff_um2 * unit_ff)) / (2 * mim.area_ff_um2)
+    side = float(unit_side(unit_ff, mim.area_ff_um2, mim.fringe_ff_um))
     side = round(side / SIDE_GRID_UM) * SIDE_GRID_UM
     if side > MIM_MAX_UM:
         raise DesignError(f"{name}: a unit of {side:.2f} um exceeds {MIM_MAX_UM} um")
 
-    # fixed part in whole LSBs, less the spares
-    wiring_ff = WIRING_FF_UM * 4 * (side + 2 * PLATE_UM)
-    spares = min(SPARES_MAX, round(wiring_ff / (lsb_pf * 1e3)))
-    fixed_lsb = round(code0_scale / lsb_scale) - spares
+    fixed_lsb, spares = fixed_part(code0_scale, lsb_scale)
+    if not 0 <= spares <= SPARES_MAX:
+        raise DesignError(f"{name}: the fixed part takes {fixed_lsb} LSBs, and the floorplan holds "
+                          f"{FIXED_POSITIONS - SPARES_MAX} to {FIXED_POSITIONS}")
     grounded = fixed_lsb - 2 * FLOATING
     placed = units(spares)
     if sum(unit.kind == "G" and unit.side == "P" for unit in placed) != grounded \

@@ -1,23 +1,31 @@
 # ==============================================================================
-# lpf_shares.py  offset share of each device group at worst samples
+# lpf_shares.py  offset share and variance of each device group
 # ==============================================================================
 # The kit skips a sample's random draw where mm_ok is 0, which shifts every
 # later draw and gives another sample. Each share is therefore taken with a
 # run-time copy of the kit's models in which every mismatch call always draws
 # and applies its draw only where mm_ok is 1.
+import argparse
 import json
 import math
 import os
 import re
+import shlex
 import shutil
+import statistics
 import subprocess
+import sys
+import time
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass, field
+from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
-from coast_sizer import kit, spice
+from coast_sizer import design, kit, readback, spice
+from coast_sizer.cellbench import Check, within
 from coast_sizer.cells.lpf_post import INLINE, words
 from coast_sizer.design import DesignError
+from coast_sizer.filter import problem, sizing
+from coast_sizer.filter.cell import processes
 
 NUMBER       = spice.NUMBER
 CHANNELS     = ("i", "q")
@@ -734,3 +742,431 @@ def write(data, table, json_path):
     table.write_text("\n".join(table_lines(data)))
     json_path.write_text(json.dumps(data, indent=1) + "\n")
     return table, json_path
+
+
+# ------------------------------------------------------------------------------
+# Variance of each group over one corner's samples
+# ------------------------------------------------------------------------------
+VARIANCE_CHANNEL  = "i"
+VARIANCE_GROUPS   = (*(f"hbt_{name}" for name in TRANSCONDUCTORS),
+                     "degeneration", "load_sources", "tails", "load_feedback", "bias")
+SIZER_GROUPS      = {"hbt_in_A": "hbt_xina", "hbt_fb_A": "hbt_xfba", "hbt_int_A": "hbt_xinta",
+                     "hbt_in_B": "hbt_xinb", "hbt_fb_B": "hbt_xfbb", "hbt_int_B": "hbt_xintb",
+                     "degeneration": "degeneration", "load_sources": "load_sources"}
+AGREEMENT_PERCENT = 15.0
+CHECKED_FRACTION  = 0.10
+
+
+def corner_samples(samples, corner):
+    """The samples of one corner, enough of them for a sigma."""
+    if corner not in samples:
+        found = ", ".join(sorted(samples)) or "none"
+        raise SharesError(f"no sample folder at corner {corner} (corners found: {found})")
+    chosen = samples[corner]
+    if len(chosen) < 2:
+        raise SharesError(f"corner {corner} has {len(chosen)} sample, and a sigma needs two or more")
+    return chosen
+
+
+def run_variance(samples, out, spiceinit, workers=2):
+    """Each sample's I offset with every device on and with each group off."""
+    out = Path(out)
+    copy = out / "models"
+    copy_models(copy)
+    models = model_folder()
+    startup = Path(spiceinit).read_text()
+    studies = [prepare(sample, VARIANCE_CHANNEL, sample.offsets[VARIANCE_CHANNEL], models, copy)
+               for sample in samples]
+    seeds = [study.seed for study in studies]
+    repeated = sorted({number for number in seeds if seeds.count(number) > 1})
+    if repeated:
+        raise SharesError(f"samples share the seeds {', '.join(map(str, repeated))}, so they repeat one draw")
+
+    # every device on
+    jobs = [Rerun(out / study.sample.name / "all", study.deck, study.cells, startup) for study in studies]
+    for study, offsets in zip(studies, rerun_all(jobs, workers)):
+        study.rerun_mv = reproduced(study.sample, offsets)[study.channel]
+
+    # one group off
+    edits, jobs, owners = {}, [], []
+    for study in studies:
+        for key in VARIANCE_GROUPS:
+            if (study.cells, key) not in edits:
+                edits[study.cells, key] = switch_off(study.cells, study.chosen[key],
+                                                     f"{study.sample.name}/cells.spice")
+            jobs.append(Rerun(out / study.sample.name / key, study.deck, edits[study.cells, key], startup))
+            owners.append((study, key))
+    for (study, key), offsets in zip(owners, rerun_all(jobs, workers)):
+        study.without_mv[key] = offsets[study.channel]
+    return studies
+
+
+def variance_data(studies, corner, runs, out, command):
+    rows = [{"sample":          study.sample.number,
+             "folder":          study.sample.folder.as_posix(),
+             "seed":            study.seed,
+             "offset_mv":       study.offset_mv,
+             "rerun_offset_mv": study.rerun_mv,
+             "without_mv":      {key: study.without_mv[key] for key in VARIANCE_GROUPS}}
+            for study in studies]
+    return {"command": command, "runs": Path(runs).as_posix(), "reruns": Path(out).as_posix(),
+            "corner": corner, "channel": VARIANCE_CHANNEL, "samples": rows}
+
+
+def _number(where, value):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise SharesError(f"{where} is not a number: {value!r}")
+    return float(value)
+
+
+def spread(data):
+    """Sigma of the offset and of each group's part of it over the samples, mV.
+
+    A group's part in a sample is the rerun offset with every device on less
+    the offset with the group off. The sigmas are sample standard deviations,
+    so the offset's own mean, which holds the block's systematic offset, is
+    left out of its sigma.
+    """
+    rows = data.get("samples") if isinstance(data, dict) else None
+    if not isinstance(rows, list) or len(rows) < 2:
+        raise SharesError("the variance data hold fewer than two samples")
+    offsets, parts, remainders = [], {key: [] for key in VARIANCE_GROUPS}, []
+    for index, row in enumerate(rows, 1):
+        where = f"sample {row.get('sample', index)}" if isinstance(row, dict) else f"row {index}"
+        if not isinstance(row, dict) or not isinstance(row.get("without_mv"), dict):
+            raise SharesError(f"{where} has no offsets with the groups off")
+        offset = _number(f"{where}: offset_mv", row.get("offset_mv"))
+        rerun = _number(f"{where}: rerun_offset_mv", row.get("rerun_offset_mv"))
+        if not abs(rerun - offset) <= TOLERANCE_MV:
+            raise SharesError(f"{where}: the rerun with every device on gave {rerun:.6f} mV where signoff "
+                              f"gave {offset:.6f} mV, more than {1000 * TOLERANCE_MV:g} uV apart")
+        missing = [key for key in VARIANCE_GROUPS if key not in row["without_mv"]]
+        if missing:
+            raise SharesError(f"{where} has no rerun without {', '.join(missing)}")
+        sample_parts = {key: rerun - _number(f"{where}: {key}", row["without_mv"][key]) for key in VARIANCE_GROUPS}
+        for key, part in sample_parts.items():
+            parts[key].append(part)
+        offsets.append(offset)
+        remainders.append(rerun - sum(sample_parts.values()))
+
+    groups = {key: {"mean_mv": statistics.fmean(values), "sigma_mv": statistics.stdev(values)}
+              for key, values in parts.items()}
+    total = statistics.stdev(offsets)
+    if total == 0:
+        raise SharesError("every sample has the same offset, so the offset has no sigma")
+    summed = sum(group["sigma_mv"] ** 2 for group in groups.values())
+    return {"samples":            len(rows),
+            "offset_mean_mv":     statistics.fmean(offsets),
+            "offset_sigma_mv":    total,
+            "groups":             groups,
+            "variance_sum_mv2":   summed,
+            "variance_total_mv2": total**2,
+            "variance_residual":  1 - summed / total**2,
+            "remainder_sigma_mv": statistics.stdev(remainders)}
+
+
+# ------------------------------------------------------------------------------
+# Sizer's prediction
+# ------------------------------------------------------------------------------
+MICRONS = {name: re.compile(rf"\b{name}\s*=\s*({NUMBER})u\b", re.IGNORECASE) for name in ("w", "l")}
+
+
+def sample_netlist(folders):
+    """The cells.spice that every sample folder holds; samples of two netlists are an error."""
+    texts = set()
+    for folder in map(Path, folders):
+        path = folder / "cells.spice"
+        if not path.is_file():
+            raise SharesError(f"{path} does not exist")
+        texts.add(path.read_text(errors="replace"))
+    if len(texts) != 1:
+        raise SharesError(f"the samples hold {len(texts)} different netlists, so they are not of one design")
+    return texts.pop()
+
+
+def _microns(statement, name):
+    match = MICRONS[name].search(_code(statement.lines))
+    return float(match.group(1)) if match else None
+
+
+def design_mismatches(cells_text, design_table):
+    """Where the samples' gm cells differ from the design file's sizes."""
+    _, subcircuits = parse_cells(cells_text)
+    found = []
+    for name, sizes in design_table.cells.items():
+        if name not in subcircuits:
+            found.append(f"the samples hold no subcircuit {name}")
+            continue
+        body = {statement.name: statement for statement in subcircuits[name].body if statement.name}
+        pairs = sum(statement.model == HBT for statement in body.values()) / 2
+        drawn = {"n": (pairs, sizes.n, "")}
+        for device, width, length in (("xrep", "re_w_um", "re_l_um"), ("xmt", "tail_w_um", "tail_l_um")):
+            if device not in body:
+                found.append(f"{name} of the samples has no {device.upper()}")
+                continue
+            drawn[f"{device.upper()} w"] = (_microns(body[device], "w"), getattr(sizes, width), " um")
+            drawn[f"{device.upper()} l"] = (_microns(body[device], "l"), getattr(sizes, length), " um")
+        for what, (sample, sized, unit) in drawn.items():
+            if sample is None or not math.isclose(sample, sized, rel_tol=1e-4):
+                text = "unreadable" if sample is None else f"{sample:g}{unit}"
+                found.append(f"{name} {what} is {text} in the samples and {sized:g}{unit} in the design file")
+    return found
+
+
+def check_design(cells_text, design_path):
+    """The design file, if the samples were run on its sizes."""
+    design_table = design.load(design_path)
+    found = design_mismatches(cells_text, design_table)
+    if found:
+        raise SharesError(f"the samples were run on another design than {design_path}: {', '.join(found)}")
+    return design_table
+
+
+def sizer_groups(corner, design_path="design/lpf.json"):
+    """The sizer's offset sigma of each group at the design file's point, V."""
+    if not problem.CELLS.is_file():
+        raise SharesError(f"the sizer's prediction needs {problem.CELLS}, which does not exist")
+    x, damping_cell = sizing.point(design.load(design_path))
+    # A cells file written for another revision of the sizer lacks some of
+    # its entries, so a missing key is reported as a failed prediction.
+    try:
+        _, _, _, states = problem.evaluate(x, processes(), damping_cell)
+    except KeyError as error:
+        raise SharesError(f"the sizer found no entry {error} in its inputs ({problem.CELLS} or the design file)") \
+            from None
+    if corner not in states:
+        raise SharesError(f"the sizer has no corner {corner}")
+    return problem.offset_groups(states[corner])
+
+
+def sizer_sigmas(groups):
+    """The sizer's sigmas by the study's group keys, mV."""
+    if not isinstance(groups, dict):
+        raise SharesError(f"the sizer's groups are not a table: {groups!r}")
+    unknown = sorted(set(groups) - set(SIZER_GROUPS))
+    if unknown:
+        raise SharesError(f"the sizer gives groups the study does not know: {', '.join(map(str, unknown))}")
+    missing = [name for name in SIZER_GROUPS if name not in groups]
+    if missing:
+        raise SharesError(f"the sizer gives no {', '.join(missing)}")
+    result = {}
+    for name, key in SIZER_GROUPS.items():
+        values = list(getattr(groups[name], "flat", [groups[name]]))
+        if len(values) != 1:
+            raise SharesError(f"the sizer's {name} holds {len(values)} values, not one")
+        volts = _number(f"the sizer's {name}", values[0].item() if hasattr(values[0], "item") else values[0])
+        if volts < 0:
+            raise SharesError(f"the sizer's {name} is negative: {volts!r}")
+        result[key] = 1000 * volts
+    return result
+
+
+# ------------------------------------------------------------------------------
+# Agreement
+# ------------------------------------------------------------------------------
+def _agree(name, measured, expected):
+    if expected == 0:
+        return Check(name, measured, expected, f"within {AGREEMENT_PERCENT:g} %", False)
+    return within(name, measured, expected, AGREEMENT_PERCENT)
+
+
+def compare(measured, sizer):
+    """Rows of the table and the checks; sizer is None where it gave no prediction."""
+    total = measured["offset_sigma_mv"]
+    rows, checks = [], []
+    for key in VARIANCE_GROUPS:
+        if key not in measured["groups"]:
+            raise SharesError(f"the measured data give no {key}")
+        sigma = measured["groups"][key]["sigma_mv"]
+        predicted = sizer.get(key) if sizer is not None else None
+        row = {"group": key, "sigma_mv": sigma, "sizer_mv": predicted, "checked": sigma >= CHECKED_FRACTION * total}
+        if not row["checked"]:
+            row["verdict"] = "not checked"
+        elif predicted is None:
+            reason = "no sizer prediction" if sizer is None else "no sizer term"
+            checks.append(Check(f"{key} sigma against the sizer's", sigma, math.nan, reason, False))
+            row["verdict"] = "MISS"
+        else:
+            checks.append(_agree(f"{key} sigma against the sizer's", sigma, predicted))
+            row["verdict"] = "pass" if checks[-1].passed else "MISS"
+        rows.append(row)
+
+    root = math.sqrt(sum(value**2 for value in sizer.values())) if sizer is not None else None
+    if root is None:
+        checks.append(Check("offset sigma against the sizer's root sum", total, math.nan,
+                            "no sizer prediction", False))
+    else:
+        checks.append(_agree("offset sigma against the sizer's root sum", total, root))
+    return rows, checks, root
+
+
+# ------------------------------------------------------------------------------
+# Variance report
+# ------------------------------------------------------------------------------
+def _millivolts(value):
+    return "–" if value is None else f"{value:.4f}"
+
+
+def _ratio(measured, predicted):
+    return "–" if not predicted else f"{measured / predicted:.3f}"
+
+
+def variance_lines(data):
+    measured, rows, sizer = data["measured"], data["rows"], data["sizer"]
+    labels = {group.key: group.label for group in groups(data["channel"])}
+    corner, count = data["corner"], measured["samples"]
+    error = 1 / math.sqrt(2 * (count - 1))
+    chance = 2 * statistics.NormalDist().cdf(-AGREEMENT_PERCENT / 100 / error)
+    generator = data.get("generator", data["command"])
+    lines = [f"# Offset variance of the device groups of {TOP} at {corner}", "",
+             f"Made by `{generator}` from the {count} samples at {corner} in `{data['runs']}`, "
+             f"rerun in `{data['reruns']}`"
+             + ("." if generator == data["command"] else f" by `{data['command']}`."), "",
+             "## 1. Offset terms", "",
+             f"Every sample was rerun on a copy of the kit's models whose mismatch calls always draw, once "
+             f"with every device on and once with the mismatch of each device group off. A group's part of a sample's {data['channel'].upper()} offset is the difference "
+             f"of the two offsets, and its sigma is the sample standard deviation over the {count} samples. "
+             f"A group is checked where its sigma is at least {100 * CHECKED_FRACTION:g} % of the offset sigma, "
+             f"and must then be within {AGREEMENT_PERCENT:g} % of the sizer's. The root sum of the sizer's "
+             f"sigmas must be within {AGREEMENT_PERCENT:g} % of the offset sigma.", "",
+             f"With {count} samples a measured sigma has a standard error of about {100 * error:.1f} %, so "
+             f"a correct sizer term still misses the {AGREEMENT_PERCENT:g} % limit with a probability of "
+             f"about {100 * chance:.0f} %.", ""]
+    if sizer["sigmas_mv"] is None:
+        lines += [f"The sizer gave no prediction ({sizer['error']}), so every check fails.", ""]
+    lines += ["The sigma of each group and the totals are given in the table below.", "",
+              "| Group | Measured sigma (mV) | Sizer's sigma (mV) | Ratio | Verdict |",
+              "|---|---:|---:|---:|---|"]
+    for row in rows:
+        lines.append(f"| {labels[row['group']]} | {_millivolts(row['sigma_mv'])} | {_millivolts(row['sizer_mv'])} "
+                     f"| {_ratio(row['sigma_mv'], row['sizer_mv'])} | {row['verdict']} |")
+    offset = data["checks"][-1]
+    summed, root = math.sqrt(measured["variance_sum_mv2"]), sizer["root_sum_mv"]
+    lines += [f"| Root sum of the groups | {_millivolts(summed)} | {_millivolts(root)} "
+              f"| {_ratio(summed, root)} | |",
+              f"| Offset | {_millivolts(measured['offset_sigma_mv'])} | {_millivolts(root)} "
+              f"| {_ratio(measured['offset_sigma_mv'], root)} | {'pass' if offset['passed'] else 'MISS'} |", ""]
+
+    passed = sum(check["passed"] for check in data["checks"])
+    lines += ["## 2. Residual", "",
+              f"The group variances sum to {measured['variance_sum_mv2']:.4f} mV², against "
+              f"{measured['variance_total_mv2']:.4f} mV² of the offset, which leaves "
+              f"{_percent(measured['variance_residual'])} % of the offset variance to cross terms and to the "
+              f"devices outside the study (the damping resistors, the capacitor arrays and "
+              f"the other channel). The remainder of each sample, its offset less the sum "
+              f"of its group parts, has a sigma of {measured['remainder_sigma_mv']:.4f} mV.", "",
+              f"{passed} of {len(data['checks'])} checks pass.", ""]
+    return lines
+
+
+def _check_table(check):
+    row = asdict(check)
+    return {name: None if isinstance(value, float) and not math.isfinite(value) else value
+            for name, value in row.items()}
+
+
+def variance_report(data, sizer, error=None):
+    """The measured data with their statistics, the sizer's sigmas and the checks."""
+    measured = spread(data)
+    rows, checks, root = compare(measured, sizer)
+    return {**data, "measured": measured, "sizer": {"sigmas_mv": sizer, "root_sum_mv": root, "error": error},
+            "rows": rows, "checks": [_check_table(check) for check in checks]}
+
+
+def write_variance(report, table, json_path):
+    table, json_path = Path(table), Path(json_path)
+    for path in (table, json_path):
+        path.parent.mkdir(parents=True, exist_ok=True)
+    table.write_text("\n".join(variance_lines(report)))
+    json_path.write_text(json.dumps(report, indent=1) + "\n")
+    return table, json_path
+
+
+def read_variance(path):
+    """The measured side of an earlier variance study."""
+    path = Path(path)
+    if not path.is_file():
+        raise SharesError(f"variance data {path} do not exist")
+    try:
+        data = json.loads(path.read_text())
+    except (json.JSONDecodeError, UnicodeDecodeError) as error:
+        raise SharesError(f"variance data {path} are not valid JSON: {error}") from None
+    keys = ("command", "runs", "reruns", "corner", "channel", "samples")
+    if not isinstance(data, dict) or any(key not in data for key in keys):
+        raise SharesError(f"variance data {path} lack one of {', '.join(keys)}")
+    if data["channel"] != VARIANCE_CHANNEL:
+        raise SharesError(f"variance data {path} are of channel {data['channel']!r}, not {VARIANCE_CHANNEL!r}")
+    return {key: data[key] for key in (*keys, "wall_s") if key in data}
+
+
+# ------------------------------------------------------------------------------
+# Command
+# ------------------------------------------------------------------------------
+def variance_arguments(parser):
+    parser.add_argument("--corner", required=True, help="corner whose samples are rerun")
+    parser.add_argument("--runs", default="build/signoff/lpf/spec/mc", help="folder of signoff's mc samples")
+    parser.add_argument("--out", default="build/shares/variance", help="folder of the reruns and the model copy")
+    parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--measured", default=None,
+                        help="variance JSON of an earlier study, compared again without reruns")
+    parser.add_argument("--table", default="build/shares/variance.md")
+    parser.add_argument("--json", default="build/shares/variance.json")
+    return parser
+
+
+def variance(args, generator="coast-sizer"):
+    start = time.perf_counter()
+    command = f"{generator} {shlex.join(args.argv)}"
+    if args.measured:
+        data = read_variance(args.measured)
+        if data["corner"] != args.corner:
+            raise SharesError(f"{args.measured} holds corner {data['corner']}, not {args.corner}")
+    else:
+        samples = corner_samples(find_samples(args.runs), args.corner)
+        print(f"{args.corner}: {len(samples)} samples in {args.runs}, "
+              f"{len(samples) * (1 + len(VARIANCE_GROUPS))} ngspice runs on {args.jobs} workers")
+        studies = run_variance(samples, args.out, spiceinit_of(args.runs), workers=args.jobs)
+        data = variance_data(studies, args.corner, args.runs, args.out, command)
+        data["wall_s"] = round(time.perf_counter() - start, 1)
+
+        # measured side first, so that the reruns survive a failing sizer
+        Path(args.json).parent.mkdir(parents=True, exist_ok=True)
+        Path(args.json).write_text(json.dumps(data, indent=1) + "\n")
+
+    try:
+        check_design(sample_netlist(row["folder"] for row in data["samples"]), args.design)
+        sizer, error = sizer_sigmas(sizer_groups(args.corner, args.design)), None
+    except (SharesError, DesignError, problem.SizingError, readback.ReadbackError) as failure:
+        sizer, error = None, str(failure)
+        print(f"no sizer prediction: {error}")
+    report = {**variance_report(data, sizer, error), "generator": command}
+    table, json_path = write_variance(report, args.table, args.json)
+
+    measured = report["measured"]
+    print(f"offset sigma {measured['offset_sigma_mv']:.4f} mV, root sum of the groups "
+          f"{math.sqrt(measured['variance_sum_mv2']):.4f} mV, residual "
+          f"{_percent(measured['variance_residual'])} % of the variance")
+    for check in report["checks"]:
+        expected = "none" if check["expected"] is None else f"{check['expected']:.4f} mV"
+        print(f"{'pass' if check['passed'] else 'MISS'}  {check['name']}: {check['measured']:.4f} mV "
+              f"(sizer {expected}, {check['limit']})")
+    if "wall_s" in data:
+        print(f"reruns took {data['wall_s']:.0f} s")
+    print(f"wrote {table} and {json_path}")
+    return 0 if all(check["passed"] for check in report["checks"]) else 1
+
+
+def main(argv=None):
+    parser = variance_arguments(argparse.ArgumentParser(prog="python -m coast_sizer.cells.lpf_shares"))
+    parser.add_argument("--design", default="design/lpf.json")
+    args = parser.parse_args(argv)
+    args.argv = list(sys.argv[1:] if argv is None else argv)
+    try:
+        return variance(args, parser.prog)
+    except SharesError as error:
+        print(f"{parser.prog}: {error}", file=sys.stderr)
+        return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main())

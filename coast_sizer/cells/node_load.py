@@ -24,22 +24,21 @@ NODES = {"node_load1": "A1", "node_load2": "A2"}
 # ------------------------------------------------------------------------------
 # Common-mode feedback sizes
 # ------------------------------------------------------------------------------
-TAIL_SHARE     = 2.0      # tail current over the largest load current
-TAIL_W_PER_UA  = 1.0      # tail width per microampere
-TAIL_L_UM      = 1.0
-TAIL_FINGER_UM = 5.0
-TAIL_DROP_V    = 0.2
-TAIL_RS_W_UM   = 2.0
-PAIR_W_UM      = 80.0
-PAIR_L_UM      = 1.0
-PAIR_NG        = 16
-SENSE_W_UM     = 40.0     # diode on the pair's OUTP/OUTN side
-SENSE_L_UM     = 1.0
+# Every CMFB device scales with its tail current at a fixed current density,
+# so the tails of both loads share the bias cell's gate line VBC and the
+# pair's gm/I stays that of the characterised cells.
+TAIL_W_PER_UA   = 1.0      # tail width per microampere
+TAIL_L_UM       = 1.0
+TAIL_FINGER_UM  = 5.0
+TAIL_DROP_V     = 0.2
+TAIL_RS_W_UM    = 2.0
+PAIR_W_PER_UA   = 1.6      # pair device width per microampere of its tail
+PAIR_L_UM       = 1.0
+PAIR_FINGER_UM  = 5.0
+SENSE_W_PER_UA  = 0.8      # diode on the pair's OUTP/OUTN side
+SENSE_L_UM      = 1.0
 PMOS_FINGER_UM  = 10.0
 SENSE_FINGER_UM = 2.5
-
-# share of the sense current steered into the gate line
-STEER = {"node_load1": 0.0, "node_load2": 0.4}
 
 
 def _sizes(design, node):
@@ -54,6 +53,8 @@ def _sizes(design, node):
             "l_um":       float(entry["pmos"]["l_um"]),
             "rs_w_um":    float(entry["degeneration"]["w_um"]),
             "rs_l_um":    float(entry["degeneration"]["l_um"]),
+            "cmfb_ua":    float(entry["cmfb"]["current_ua"]),
+            "steer":      float(entry["cmfb"]["steer"]),
         }
     except (KeyError, TypeError, ValueError) as error:
         raise DesignError(f"{design.path}: filter.node_loads.{node} is incomplete: {error}") from None
@@ -65,14 +66,10 @@ def load_sizes(design, name):
     return _sizes(design, NODES[name])
 
 
-def cmfb_tail(design):
-    """One common-mode feedback tail, shared by every node load through VBC."""
-    loads = design.filter.get("node_loads")
-    if not isinstance(loads, dict) or not loads:
-        raise DesignError(f"{design.path}: filter.node_loads is missing")
-    largest = max(_sizes(design, node)["current_ua"] for node in loads)
-    current = TAIL_SHARE * largest
-    width = round(TAIL_W_PER_UA * current / TAIL_FINGER_UM) * TAIL_FINGER_UM
+def _tail(current):
+    width = TAIL_W_PER_UA * current
+    if abs(width / TAIL_FINGER_UM - round(width / TAIL_FINGER_UM)) > 1e-6:
+        raise DesignError(f"a CMFB tail of {current:g} uA is off the {TAIL_FINGER_UM:g} um finger grid")
     length = TAIL_DROP_V / (current * 1e-6) * (TAIL_RS_W_UM + kitlib.rppd_mismatch().xw_um) / kitlib.rppd_sheet("typ")
     return {
         "w_um":       width,
@@ -84,6 +81,19 @@ def cmfb_tail(design):
     }
 
 
+def cmfb_tail(design, name=None):
+    """One CMFB tail of a node load, or without a name the bias cell's replica on VBC.
+
+    The replica carries the largest tail current of the loads.
+    """
+    if name is not None:
+        return _tail(load_sizes(design, name)["cmfb_ua"])
+    loads = design.filter.get("node_loads")
+    if not isinstance(loads, dict) or not loads:
+        raise DesignError(f"{design.path}: filter.node_loads is missing")
+    return _tail(max(_sizes(design, node)["cmfb_ua"] for node in loads))
+
+
 def _fingers(width, finger=PMOS_FINGER_UM):
     count = max(1, int(round(width / finger)))
     return round(width / count, 2) * count, count
@@ -92,8 +102,7 @@ def _fingers(width, finger=PMOS_FINGER_UM):
 def replica(design, name):
     """Diode replica of the load: same L, W and degeneration scaled to its current."""
     load = load_sizes(design, name)
-    steer = STEER[name]
-    current = cmfb_tail(design)["current_ua"] * (1 - steer)
+    current = load["cmfb_ua"] * (1 - load["steer"])
     ratio = current / load["current_ua"]
     width, count = _fingers(load["w_um"] * ratio)
     return {
@@ -109,11 +118,18 @@ def replica(design, name):
 
 def sense(design, name):
     """Diode on the pair's output side and the share of it steered into the gate line."""
-    steer = STEER[name]
-    width, count = _fingers(SENSE_W_UM, SENSE_FINGER_UM)
-    steered, steered_count = _fingers(SENSE_W_UM * steer, SENSE_FINGER_UM) if steer else (0.0, 0)
-    return {"w_um": width, "l_um": SENSE_L_UM, "ng": count,
+    load = load_sizes(design, name)
+    steer = load["steer"]
+    width, count = _fingers(SENSE_W_PER_UA * load["cmfb_ua"], SENSE_FINGER_UM)
+    steered, steered_count = _fingers(width * steer, SENSE_FINGER_UM) if steer else (0.0, 0)
+    return {"w_um": round(width, 2), "l_um": SENSE_L_UM, "ng": count,
             "steer": steer, "steer_w_um": round(steered, 2), "steer_ng": steered_count}
+
+
+def pair(design, name):
+    """One device of the differential-difference pair."""
+    width, count = _fingers(PAIR_W_PER_UA * load_sizes(design, name)["cmfb_ua"], PAIR_FINGER_UM)
+    return {"w_um": round(width, 2), "l_um": PAIR_L_UM, "ng": count}
 
 
 # ------------------------------------------------------------------------------
@@ -127,7 +143,8 @@ def lines(design, name):
     load = load_sizes(design, name)
     copy = replica(design, name)
     diode = sense(design, name)
-    tail = cmfb_tail(design)
+    tail = cmfb_tail(design, name)
+    device_pair = pair(design, name)
     _, load_ng = _fingers(load["w_um"])
 
     def pmos(instance, drain, gate, source, width, length, count):
@@ -158,15 +175,15 @@ def lines(design, name):
     if diode["steer"]:
         text += ["", "* steered share of the sense current",
                  pmos("XMK", "G", "X", "VDD", diode["steer_w_um"], diode["l_um"], diode["steer_ng"])]
-    pair = f"sg13_hv_nmos w={_um(PAIR_W_UM)} l={_um(PAIR_L_UM)} ng={PAIR_NG}"
+    pair_model = f"sg13_hv_nmos w={_um(device_pair['w_um'])} l={_um(device_pair['l_um'])} ng={device_pair['ng']}"
     device = f"sg13_hv_nmos w={_um(tail['w_um'])} l={_um(tail['l_um'])} ng={tail['ng']}"
     text += [
         "",
         "* differential-difference pair",
-        f"XM1 X OUTP S1 VSS {pair}",
-        f"XM2 G VCM S1 VSS {pair}",
-        f"XM3 X OUTN S2 VSS {pair}",
-        f"XM4 G VCM S2 VSS {pair}",
+        f"XM1 X OUTP S1 VSS {pair_model}",
+        f"XM2 G VCM S1 VSS {pair_model}",
+        f"XM3 X OUTN S2 VSS {pair_model}",
+        f"XM4 G VCM S2 VSS {pair_model}",
         "",
         "* tails on VBC",
         f"XMT1 S1 VBC T1 VSS {device}",
@@ -183,7 +200,10 @@ def lines(design, name):
 # Bench limits
 # ------------------------------------------------------------------------------
 PHASE_MARGIN_DEG  = 45.0
-UGF_MIN_HZ        = 5e6
+UGF_MIN_HZ        = 1e6
+UGF_TARGET_HZ     = 5e6
+MODEL_UGF_PERCENT = 20.0
+MODEL_PM_DEG      = 5.0
 VCM_LOW_V         = 1.40
 VCM_HIGH_V        = 1.50
 ROUT_PERCENT      = 20.0
@@ -207,6 +227,7 @@ LOOP_FIGURES = ("vout_cm", "vsd_p", "vsd_n", "vdsat_p", "vdsat_n", "gm_pair", "i
 ROUT_FIGURES = ("rout_diff",)
 ROUT_CODE    = 16
 MC_FIGURES   = ("i_p", "i_n")
+RESPONSE_FIGURES = ("supply", "loop_gm")
 
 # arrays of each load: array, biquad, the sizer's node index
 BENCH_NODES = {
@@ -224,6 +245,16 @@ def above(name, measured, limit):
 def between(name, measured, low, high):
     measured = cellbench._finite(name, measured)
     return cellbench.Check(name, measured, (low + high) / 2, f"{low:g} to {high:g}", low <= measured <= high)
+
+
+def within_degrees(name, measured, expected, limit):
+    measured = cellbench._finite(name, measured)
+    expected = cellbench._finite(name + " (expected)", expected)
+    return cellbench.Check(name, measured, expected, f"within {limit:g} deg", abs(measured - expected) <= limit)
+
+
+def _node_name(array):
+    return array.upper()
 
 
 def lowest(values):
@@ -352,10 +383,25 @@ def node_drive(design, name, array, biquad, node, array_path):
     return lines
 
 
+def diode_gate(process, w_um, l_um, current, rs_ohm):
+    """Gate voltage of a degenerated sg13_hv_nmos diode from the fitted model, for a nodeset."""
+    fit = process.mos[("sg13_hv_nmos", l_um)]
+    drop = current * rs_ohm
+    vgs = fit.vt0 + float(cell.overdrive_for(process, "sg13_hv_nmos", w_um, l_um, current, 1.0))
+    return drop + vgs
+
+
 def bench_params(design, name, process, code=0):
-    tail = cmfb_tail(design)
+    tail = cmfb_tail(design, name)
     driver = design.cell(DRIVERS[name][0])
     scale = float(cell.tail_current(process, 1.0))
+
+    # replica gates from the fits: at ff the extracted replicas found no operating point from 0 V
+    itail, it = tail["current_ua"] * scale * 1e-6, 2 * driver.it_ua * scale * 1e-6
+    vbc = diode_gate(process, tail["w_um"], tail["l_um"], itail,
+                     float(cell.rppd_at(process, tail["rs_w_um"], tail["rs_l_um"])))
+    vbn = diode_gate(process, driver.tail_w_um, driver.tail_l_um, it,
+                     float(cell.rppd_at(process, driver.tail_rs_w_um, driver.tail_rs_l_um)))
     params = {
         "itail":     f"{tail['current_ua'] * scale:.6g}u",
         "tail_w":    _um(tail["w_um"]),
@@ -371,6 +417,8 @@ def bench_params(design, name, process, code=0):
         "drv_rs_l":  _um(driver.tail_rs_l_um),
         "vcm":       f"{design.vcm_out_v:g}",
         "vcmi":      f"{design.vcm_in_v:g}",
+        "vbc_set":   f"{vbc:.4g}",
+        "vbn_set":   f"{vbn:.4g}",
         "istep":     f"{STEP_A:g}",
         "tstep":     f"{STEP_AT_S:g}",
     }
@@ -435,15 +483,19 @@ def settling(table, start, band=SETTLE_BAND):
 # Predictions
 # ------------------------------------------------------------------------------
 def sizer_loads(design):
-    """The sizer's load states: {corner: {node index: {figure: value}}}."""
+    """The sizer's load states and loop figures: {corner: {node index or (node, code): {figure: value}}}."""
     from coast_sizer.filter import problem, sizing
 
     x, damping_cell = sizing.point(design)
-    _, _, _, states = problem.evaluate(x, cell.processes(), damping_cell)
-    return {corner: {node: {key: float(np.asarray(value).ravel()[0]) for key, value in load.items()
-                            if key in ("gds", "sigma", "gm", "current", "overdrive", "drop")}
-                     for node, load in state.loads.items()}
-            for corner, state in states.items()}
+    by_corner, _, _, states = problem.evaluate(x, cell.processes(), damping_cell)
+    result = {}
+    for corner, state in states.items():
+        result[corner] = {node: {key: float(np.asarray(value).ravel()[0]) for key, value in load.items()
+                                 if key in ("gds", "sigma", "gm", "current", "overdrive", "drop")}
+                          for node, load in state.loads.items()}
+        for (node, code), (ugf, margin) in by_corner[corner]["loops"].items():
+            result[corner][node, code] = {"ugf_hz": float(ugf[0]), "pm_deg": float(margin[0])}
+    return result
 
 
 def hand_ugf(values, steer=0.0):
@@ -479,6 +531,26 @@ def loop_jobs(design, name, netlist, corner, process, folder, tokens, array_view
         jobs.append(spice.Run(Path(folder) / corner.name / f"{array}_rout",
                               _deck("node_load_rout.sp", tokens), header, ROUT_FIGURES))
     return jobs, arrays
+
+
+def response_job(design, name, netlist, corner, process, folder, tokens):
+    """The load's transfer from VCM to one output's current, outputs held at VCM."""
+    header = spice.header_lines(corner, netlist, bench_params(design, name, process))
+    return spice.Run(Path(folder) / corner.name / "response", _deck("node_load_response.sp", tokens), header,
+                     RESPONSE_FIGURES)
+
+
+def response_figures(run_folder, printed):
+    """Low-frequency transconductance per side and the response normalised to its first point."""
+    table = spice.read_table(Path(run_folder) / "response.txt", ("y_mag", "y_ph"))
+    freq, magnitude, phase = table[:, 0], table[:, 1], table[:, 2]
+    if len(freq) < 3 or magnitude[0] <= 0:
+        raise cellbench.BenchError(f"{run_folder}: the response table holds no usable points")
+    phase = np.degrees(np.unwrap(np.radians(phase)))
+    return {"loop_gm_us": cellbench._finite("loop_gm", printed["loop_gm"]) * 1e6,
+            "loop_response": {"freq_hz": [float(f"{value:.5g}") for value in freq],
+                              "mag": [float(f"{value:.5g}") for value in magnitude / magnitude[0]],
+                              "phase_deg": [round(float(value), 3) for value in phase - phase[0]]}}
 
 
 def mismatch_jobs(design, name, netlist, corner, process, folder, seeds=SEEDS):
@@ -530,7 +602,7 @@ def characterise(design, name, netlist, corners, folder, workers=2, mismatch_cor
         for array, _, _ in BENCH_NODES[name]:
             for code in CODES:
                 run_folder = folder / corner.name / f"{array}_code{code}"
-                runs[corner.name][(array, code)] = _loop_figures(run_folder, next(results), STEER[name])
+                runs[corner.name][(array, code)] = _loop_figures(run_folder, next(results), sense(design, name)["steer"])
             routs[corner.name][array] = _rout_figures(folder / corner.name / f"{array}_rout", next(results))
         figures[corner.name] = {f"array_{array}_view": used for array, used in arrays[corner.name].items()}
     for corner_name in mismatch_corners:
@@ -565,6 +637,8 @@ def evaluate(design, name, figures, runs, routs, sizer):
         where, ugf = lowest(bandwidths)
         values["ugf_worst_hz"], values["ugf_worst_at"] = ugf, where
         checks.append(above(f"{corner} least unity-gain frequency ({where})", ugf, UGF_MIN_HZ))
+        checks.append(above(f"{corner} least UGF against the {UGF_TARGET_HZ / 1e6:g} MHz target ({where})", ugf,
+                            UGF_TARGET_HZ))
 
         settles = {f"{array} code {code}": result["settle_s"] for (array, code), result in by_run.items()}
         where, settle = cellbench.highest(settles)
@@ -605,6 +679,18 @@ def evaluate(design, name, figures, runs, routs, sizer):
             result = by_run[(array, CODES[len(CODES) // 2])]
             checks.append(cellbench.within(f"tt |T| f at 1 MHz ({array} code {CODES[len(CODES) // 2]}) against k (1 + a) gm / 2 pi C",
                                  result["gbw_hz"], result["hand_ugf_hz"], HAND_PERCENT))
+
+            # the sizer's loop model at code 0 of the first array, the least capacitance of node_load1
+            node_name = _node_name(array)
+            model = sizer[corner].get((node_name, CODES[0]))
+            if model is None:
+                raise cellbench.BenchError(f"the sizer gives no loop at node {node_name}, code {CODES[0]}")
+            result = by_run[(array, CODES[0])]
+            values["model_ugf_hz"], values["model_pm_deg"] = model["ugf_hz"], model["pm_deg"]
+            checks.append(cellbench.within(f"tt UGF ({array} code {CODES[0]}) against the sizer's loop model",
+                                           result["ugf_hz"], model["ugf_hz"], MODEL_UGF_PERCENT))
+            checks.append(within_degrees(f"tt phase margin ({array} code {CODES[0]}) against the sizer's loop model",
+                                         result["pm_deg"], model["pm_deg"], MODEL_PM_DEG))
     return figures, checks
 
 

@@ -4,14 +4,7 @@
 import math
 
 from coast_sizer.models import kitlib
-
-BOLTZMANN = 1.380649e-23
-CHARGE    = 1.602176634e-19
-KELVIN    = 273.15
-
-
-def thermal_voltage(temp_c):
-    return BOLTZMANN * (temp_c + KELVIN) / CHARGE
+from coast_sizer.physics import BOLTZMANN, CHARGE, KELVIN, thermal_voltage
 
 
 # ------------------------------------------------------------------------------
@@ -25,12 +18,7 @@ def rppd_ohm(w_um, l_um, sheet=None):
 
 def rppd_sigma(w_um, l_um):
     """Relative sigma of one straight rppd from its width and length."""
-    terms = kitlib.rppd_mismatch()
-    weff = w_um + terms.xw_um
-    sheet = terms.smm_rsh_pct_um / 100 / math.sqrt(weff * l_um)
-    width = terms.smm_w_um / math.sqrt(l_um) / weff
-    length = terms.smm_l_um / math.sqrt(weff) / l_um
-    return math.sqrt(sheet**2 + width**2 + length**2)
+    return kitlib.rppd_mismatch().sigma(w_um, l_um)
 
 
 # ------------------------------------------------------------------------------

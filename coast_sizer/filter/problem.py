@@ -4,11 +4,12 @@
 import functools
 import math
 from dataclasses import dataclass
+from pathlib import Path
 
 import numpy as np
 
 from coast_sizer import kit
-from coast_sizer.filter import butterworth, cell, gmc
+from coast_sizer.filter import butterworth, cell, gmc, loop
 
 # ------------------------------------------------------------------------------
 # Filter and interface
@@ -40,7 +41,7 @@ SPEC_FIGURES = {
     "vce_max_v":  ("vce.vce_max_v",            1.0),
 }
 TRIM_SPARE    = 0.03
-TRIM_STEP_PCT = 1.5
+TRIM_STEP_PCT = 2.0
 TRIM_HIGH_KHZ = F0_HZ / 1e3 * (1 + TRIM_SPARE)
 TRIM_LOW_KHZ  = F0_HZ / 1e3 / (1 + TRIM_SPARE)
 TRIM_GUARD    = 0.003   # on the scaling estimate of the array range
@@ -53,20 +54,22 @@ MOS_SATURATION_MARGIN = 0.1
 SIGNAL_SHARE          = 0.6     # peak signal current over It
 
 # ------------------------------------------------------------------------------
-# Estimates until the node cells exist
+# Built cells
 # ------------------------------------------------------------------------------
-# The common-mode feedback, the bias and the capacitor array are not drawn
-# yet, so their currents and capacitances are estimates. The HBT junctions
-# are the kit's cjcp and cjc of one Nx = 1 instance at about 1 V of reverse
-# bias, the coupling and cell area those of the extracted gm_cell.
-CMFB_UA_PER_NODE      = 20.0
-BIAS_UA_PER_CHANNEL   = 30.0
-HBT_CJ_FF             = 0.9     # per instance
-OUTPUT_COUPLING_FF    = 31.0    # OUTP to OUTN at N = 16
-BASE_WIRING_FF        = 10.0
-LOAD_DRAIN_FF_PER_UM  = 0.5
-CMFB_INPUT_FF         = 20.0
-MIM_BOTTOM_FF_PER_UM2 = 0.004
+# The currents and capacitances of the built cells come from their extracted
+# netlists (coast-sizer characterise). A figure measured at the built size
+# is carried to a candidate's size by the model's own trend, so it holds
+# exactly at the built point and a new sizing is characterised again.
+CELLS = Path("models/cells.json")
+ARRAYS = ("cap_array_a1", "cap_array_a2", "cap_array_b1", "cap_array_b2")
+LOAD_CELLS = {"load1": "node_load1", "load2": "node_load2"}
+CMFB_CODES = (0, 31)
+CMFB_PHASE_DEG = 45.0
+CMFB_MODEL_DEG = 5.0      # the loop model's tolerance against the node_load bench
+CMFB_UGF_MIN_MHZ = 1.0
+CMFB_UGF_TARGET_MHZ = 5.0
+ARRAY_ITERATIONS = 6
+
 CELL_AREA_FIXED_UM2   = 2400.0
 HBT_AREA_UM2          = 40.0    # per instance, dummies included
 ROUTING               = 1.3
@@ -98,6 +101,8 @@ LOAD_VARIABLES = {
     "w_um":         _grid(2, 100, 1),
     "l_um":         np.array(cell.MOS_LENGTHS["sg13_hv_pmos"]),
     "drop_v":       _grid(0.05, 0.60, 0.01),
+    "cmfb_ua":      _grid(10, 80, 5),
+    "steer":        _grid(0.0, 0.8, 0.1),
 }
 FILTER_VARIABLES = {
     "gq_A":         _grid(0.20, 2.00, 0.01),
@@ -198,23 +203,90 @@ def synthesise(x, processes, damping_cell):
 
 
 # ------------------------------------------------------------------------------
+# Characterisation of the built cells
+# ------------------------------------------------------------------------------
+@functools.cache
+def _characterisation(path):
+    import hashlib
+
+    from coast_sizer import readback
+
+    data = readback.load(path)
+    stamp = {"path": Path(path).as_posix(), "sha256": hashlib.sha256(Path(path).read_bytes()).hexdigest(),
+             "design_sha256": data["design"]["sha256"]}
+    return {**data, "stamp": stamp}
+
+
+def characterisation(path=CELLS):
+    """The cells file that the sizer reads, checked once per path."""
+    return _characterisation(str(path))
+
+
+def _built(characterised, corner):
+    try:
+        return characterised["corners"][corner], characterised["sizes"]
+    except KeyError as error:
+        raise SizingError(f"cells file holds no corner {error}") from None
+
+
+def _gm_output(built, sizes, role, n):
+    """Differential and per-side capacitance of a cell's outputs at N instances, F."""
+    figures, n_built = built[role], sizes[role]["n"]
+    extra = (np.asarray(n) - n_built) * figures["hbt_collector_ff"]
+    return (figures["output_c_diff_ff"] + extra / 2) * 1e-15, (figures["output_c_vss_ff"] + extra) * 1e-15
+
+
+def _gm_input(built, sizes, role, n):
+    """Differential and per-side capacitance of a cell's inputs, F; the bases scale with N."""
+    figures, ratio = built[role], np.asarray(n) / sizes[role]["n"]
+    return figures["input_c_diff_ff"] * ratio * 1e-15, figures["input_c_vss_ff"] * ratio * 1e-15
+
+
+def _array_ratio(sizes, node, array_capacitance):
+    return np.maximum(array_capacitance[..., node], 0) / (sizes[ARRAYS[node]]["array_pf"] * 1e-12)
+
+
+# ------------------------------------------------------------------------------
 # Node parasitics
 # ------------------------------------------------------------------------------
-def parasitic_capacitance(x, cells, array_capacitance):
-    """Device and wiring capacitance of each node, differential, F."""
+def parasitic_capacitance(x, cells, array_capacitance, built, sizes, mim_scale):
+    """Capacitance of each node outside its array's ideal value, differential, F.
+
+    The array's own excess is what its extracted netlist holds at code 0
+    beyond its drawn MIM units, carried in proportion to the array. Taken
+    against the drawn units rather than the design value, it keeps the
+    rounding of the fixed part to whole units out of the next sizing, which
+    would otherwise move an array at a rounding edge by a unit each round.
+    """
     result = np.zeros(array_capacitance.shape)
     for node in range(len(gmc.NODES)):
         for element in gmc.cells_at(node, cells):
-            n = x[f"{element.role}.n"]
-            result[..., node] += (OUTPUT_COUPLING_FF * np.maximum(1, n / 16) + n * HBT_CJ_FF / 2) * 1e-15
+            result[..., node] += _gm_output(built, sizes, element.role, x[f"{element.role}.n"])[0]
         for element in cells:
             if element.source == node:
-                result[..., node] += (BASE_WIRING_FF + x[f"{element.role}.n"] * HBT_CJ_FF / 4) * 1e-15
-        load = LOADS[node % 2]
-        result[..., node] += (x[f"{load}.w_um"] * LOAD_DRAIN_FF_PER_UM / 2 + CMFB_INPUT_FF) * 1e-15
-        area = np.maximum(array_capacitance[..., node], 0) / 1.5e-15
-        result[..., node] += MIM_BOTTOM_FF_PER_UM2 * area / 2 * 1e-15
+                result[..., node] += _gm_input(built, sizes, element.role, x[f"{element.role}.n"])[0]
+        result[..., node] += built[LOAD_CELLS[LOADS[node % 2]]]["port_c_diff_ff"] * 1e-15
+
+        array, drawn = built[ARRAYS[node]], sizes[ARRAYS[node]]
+        excess = array["code0_c_diff_ff"] * 1e-15 - mim_scale * drawn["drawn_code0_pf"] * 1e-12
+        result[..., node] += excess * _array_ratio(sizes, node, array_capacitance)
     result[..., gmc.OUTPUT] += LOAD_PF * 1e-12 / 2
+    return result
+
+
+def common_mode_capacitance(x, cells, array_tt, built, sizes, node, code):
+    """Capacitance of one side of a node to VSS at a code, without its load, F."""
+    result = np.zeros(array_tt.shape[:-1])
+    for element in gmc.cells_at(node, cells):
+        result = result + _gm_output(built, sizes, element.role, x[f"{element.role}.n"])[1]
+    for element in cells:
+        if element.source == node:
+            result = result + _gm_input(built, sizes, element.role, x[f"{element.role}.n"])[1]
+    array = built[ARRAYS[node]]
+    side = array["code0_c_vss_ff"] + (array["code31_c_vss_ff"] - array["code0_c_vss_ff"]) * code / (CODES - 1)
+    result = result + side * 1e-15 * _array_ratio(sizes, node, array_tt)
+    if node == gmc.OUTPUT:
+        result = result + LOAD_PF * 1e-12
     return result
 
 
@@ -243,6 +315,9 @@ class State:
     parasitic: np.ndarray
     mim_scale: float
     x: dict
+    built: dict
+    sizes: dict
+    bias_current: np.ndarray
 
     @property
     def count(self):
@@ -271,9 +346,9 @@ def _cell_role(x, process, name, vce):
     }
 
 
-def _node_load(x, process, name, current, typical):
-    w, l = x[f"{name}.w_um"], x[f"{name}.l_um"]
-    rs_typical = x[f"{name}.drop_v"] / typical
+def _load_model(process, w, l, drop_typical, current, typical):
+    """Bias, mismatch and small-signal terms of one load source from the fitted models."""
+    rs_typical = drop_typical / typical
     rs = rs_typical * cell.rppd_scale(process)
     drop = current * rs
     vsd = process.corner.vdd - drop - VCM_OUT
@@ -281,15 +356,56 @@ def _node_load(x, process, name, current, typical):
     rs_length = cell.rppd_length(rs_typical, LOAD_RS_W_UM)
     sigma, gm = cell.source_sigma(process, "sg13_hv_pmos", w, l, current, overdrive, rs, LOAD_RS_W_UM, rs_length)
     gds = cell.source_output_conductance(process, "sg13_hv_pmos", w, l, overdrive, current, vsd, rs, gm)
-    return {"name": name, "current": current, "rs": rs, "drop": drop, "overdrive": overdrive,
+    return {"current": current, "rs": rs, "drop": drop, "overdrive": overdrive,
             "sigma": sigma, "gm": gm, "gds": gds, "w": w, "l": l, "rs_length": rs_length}
 
 
-def prepare(x, process, synthesis, damping_cell):
+def _gate_pole(load, replica_share):
+    """Gate-line pole of a load, up to a factor common to every size.
+
+    The replica runs at the load's current density and degeneration drop,
+    so its degenerated transconductance is the load's times the current
+    ratio, and the gate line carries both load gates and the replica's.
+    """
+    degenerated = load["gm"] / (1 + load["gm"] * load["rs"])
+    return degenerated * replica_share / (load["w"] * load["l"] * (2 + replica_share))
+
+
+def _node_load(x, process, name, current, typical, built, sizes):
+    cmfb_typical = x[f"{name}.cmfb_ua"] * 1e-6
+    steer = x[f"{name}.steer"]
+    result = {"name": name, **_load_model(process, x[f"{name}.w_um"], x[f"{name}.l_um"], x[f"{name}.drop_v"],
+                                          current, typical),
+              "cmfb": cell.tail_current(process, cmfb_typical), "cmfb_tt": cmfb_typical, "steer": steer}
+
+    # read-back at the built size: output resistance, loop gain and its shape
+    cell_name = LOAD_CELLS[name]
+    measured, drawn = built[cell_name], sizes[cell_name]
+    drawn_typical = drawn["load_current_ua"] * 1e-6
+    drawn_current = cell.tail_current(process, drawn_typical)
+    reference = _load_model(process, drawn["w_um"], drawn["l_um"], drawn["drop_v"], drawn_current, drawn_typical)
+    result["gds"] = result["gds"] * (2 / (measured["rout_diff_mohm"] * 1e6)) / reference["gds"]
+
+    def loop_strength(load_typical, share, tail):
+        return load_typical * (1 + share) / (1 - share), (1 - share) * tail / load_typical
+
+    strength, replica_share = loop_strength(typical, steer, cmfb_typical)
+    drawn_strength, drawn_share = loop_strength(drawn_typical, drawn["steer"], drawn["cmfb_ua"] * 1e-6)
+    result["gcm"] = measured["loop_gm_us"] * 1e-6 * strength / drawn_strength
+    result["pole_ratio"] = _gate_pole(reference, drawn_share) / _gate_pole(result, replica_share)
+    result["port_c"] = measured["port_c_vss_ff"] * 1e-15
+    result["response"] = measured["loop_response"]
+    return result
+
+
+def prepare(x, process, synthesis, damping_cell, characterised=None):
     """Bias, cell values, node conductances and capacitances at one corner."""
-    sizes, total_tt, damping_tt = synthesis
+    characterised = characterised or characterisation()
+    built, sizes = _built(characterised, process.corner.name)
+    built_tt, _ = _built(characterised, "tt")
+    sizes_tt, total_tt, damping_tt = synthesis
     cells = gmc.elements(damping_cell)
-    role = {name: _cell_role(x, process, name, sizes[name]["vce"]) for name in ROLES}
+    role = {name: _cell_role(x, process, name, sizes_tt[name]["vce"]) for name in ROLES}
     gains = {element.name: role[element.role]["g"] for element in cells}
 
     # each node load supplies It per side for every cell at the node
@@ -298,7 +414,7 @@ def prepare(x, process, synthesis, damping_cell):
         here = gmc.cells_at(node, cells)
         current = sum(role[element.role]["it"] for element in here)
         typical = sum(role[element.role]["it_tt"] for element in here)
-        loads[node] = _node_load(x, process, LOADS[node % 2], current, typical)
+        loads[node] = _node_load(x, process, LOADS[node % 2], current, typical, built, sizes)
 
     # damping resistors track rppd like every Re
     damping = {biquad: damping_tt[biquad] / cell.rppd_scale(process) for biquad in "AB"}
@@ -315,11 +431,24 @@ def prepare(x, process, synthesis, damping_cell):
         conductance[:, 0] += damping["A"]
         conductance[:, 2] += damping["B"]
 
-    array_tt = total_tt - parasitic_capacitance(x, cells, total_tt)
+    # the drawn array is sized at tt, net of the tt parasitics, part of which grows with the array
+    mim_scale = process.mim.area_ff_um2 / 1.5
+    array_tt = total_tt
+    for _ in range(ARRAY_ITERATIONS):
+        array_tt = total_tt - parasitic_capacitance(x, cells, array_tt, built_tt, sizes, 1.0)
     return State(process=process, cells=cells, role=role, gains=gains, loads=loads,
                  conductance=conductance, damping=damping if not damping_cell else {},
-                 array_tt=array_tt, parasitic=parasitic_capacitance(x, cells, array_tt),
-                 mim_scale=process.mim.area_ff_um2 / 1.5, x=x)
+                 array_tt=array_tt, parasitic=parasitic_capacitance(x, cells, array_tt, built, sizes, mim_scale),
+                 mim_scale=mim_scale, x=x, built=built, sizes=sizes,
+                 bias_current=bias_current(x, process, built, sizes))
+
+
+def bias_current(x, process, built, sizes):
+    """Supply current of the shared bias cell: its measured core plus the replica of every tail."""
+    drawn = sum(sizes["bias"]["replica_ua"].values()) * 1e-6
+    core = built["bias"]["supply_current_ua"] * 1e-6 - cell.tail_current(process, drawn)
+    replicas = 2 * x["gm_cell.it_ua"] + 2 * x["gm_int.it_ua"] + np.maximum(x["load1.cmfb_ua"], x["load2.cmfb_ua"])
+    return core + cell.tail_current(process, replicas * 1e-6)
 
 
 def corner_at(state, scale):
@@ -410,13 +539,19 @@ def figures(state, trim, untrimmed):
     for vcm_in in VCM_IN:
         for key, value in bias_figures(state, peak, vcm_in).items():
             result[key] = value if key not in result else _worse(key, result[key], value)
+    loops = common_mode_loops(state)
+    result["cm_ugf_mhz"] = loop_least(loops, 0) / 1e6
+    result["cm_pm_deg"] = loop_least(loops, 1)
+    result["cm_ugf_code31_mhz"] = loop_least(loops, 0, CODES - 1) / 1e6
+    result["loops"] = loops
     result["contributions"] = contributions
     result["g_us"] = {name: role[name]["g"] * 1e6 for name in ROLES}
     return result
 
 
 DB = 20 / math.log(10)
-LOWER_IS_WORSE = ("vce_min_v", "hbt_ic_min_a", "tail_room_v", "load_room_v", "overdrive_min_v")
+LOWER_IS_WORSE = ("vce_min_v", "hbt_ic_min_a", "tail_room_v", "load_room_v", "overdrive_min_v",
+                  "cm_ugf_mhz", "cm_pm_deg", "cm_ugf_code31_mhz")
 
 
 def _worse(key, first, second):
@@ -424,8 +559,43 @@ def _worse(key, first, second):
 
 
 def supply_current(state):
+    """One channel: its tails, two CMFB tails a node and half the shared bias cell."""
     tails = sum(2 * state.role[element.role]["it"] for element in state.cells)
-    return tails + (len(gmc.NODES) * CMFB_UA_PER_NODE + BIAS_UA_PER_CHANNEL) * 1e-6
+    feedback = sum(2 * load["cmfb"] for load in state.loads.values())
+    return tails + feedback + state.bias_current / 2
+
+
+# ------------------------------------------------------------------------------
+# Common-mode loops
+# ------------------------------------------------------------------------------
+def loop_least(loops, part, code=None):
+    """Least UGF (part 0) or phase margin (part 1) over the nodes, at one code or every code.
+
+    A NaN, a loop that never falls below one, counts as least.
+    """
+    values = [figures[part] for (_, at), figures in loops.items() if code is None or at == code]
+    if not values:
+        raise SizingError(f"no common-mode loop at code {code}")
+    stacked = np.stack(values)
+    return np.where(np.isnan(stacked).any(axis=0), np.nan, np.min(stacked, axis=0))
+
+
+def common_mode_loops(state, freq=loop.FREQ):
+    """Unity-gain frequency and phase margin of every node's loop at codes 0 and 31.
+
+    The loop is broken at the load's port, as the node_load bench breaks it.
+    The load's measured response is stretched in frequency by the ratio of
+    its gate-line pole at the built size to that at the candidate's.
+    """
+    result = {}
+    for node, load in state.loads.items():
+        shape = loop.response(load["response"], np.outer(load["pole_ratio"], freq))
+        for code in CMFB_CODES:
+            c_node = common_mode_capacitance(state.x, state.cells, state.array_tt, state.built, state.sizes,
+                                             node, code)
+            gain = loop.loop_gain(load["gcm"], shape, c_node, np.broadcast_to(load["port_c"], c_node.shape), freq)
+            result[gmc.NODES[node], code] = loop.crossing(freq, gain)
+    return result
 
 
 # ------------------------------------------------------------------------------
@@ -450,6 +620,30 @@ def offset(state, voltages, transimpedance):
     variance = sum(cells[name] ** 2 * cell_weight[name][:, 0] for name in cells)
     variance = variance + sum(nodes[node] ** 2 * node_weight[:, 0, node] for node in nodes)
     return np.sqrt(variance), cells, nodes
+
+
+def offset_groups(state):
+    """Input-referred offset sigma of each device group at the chosen code, V.
+
+    The groups are those of the block's share study: the HBT pair of each
+    cell, the Re halves of every cell and the load sources of every node.
+    """
+    freq = np.array([0.0])
+    voltages, transimpedance = gmc.solve(state.cells, state.gains, state.conductance,
+                                         state.capacitance(np.ones(state.count)), freq)
+    cell_weight = gmc.cell_weights(state.cells, state.gains, voltages, transimpedance)
+    node_weight = gmc.node_weights(voltages, transimpedance)
+    _, nodes = offset_sources(state)
+    process, result, resistors = state.process, {}, 0.0
+    for element in state.cells:
+        r = state.role[element.role]
+        hbt = math.sqrt(2) * process.vt * cell.kit_terms().hbt_sigma / np.sqrt(r["n"])
+        halves = r["it"] * math.sqrt(2) * r["re"] / 2 * cell.rppd_sigma_array(r["re_w"], r["re_l"])
+        result[f"hbt_{element.name}"] = hbt * np.sqrt(cell_weight[element.name][:, 0])
+        resistors = resistors + halves**2 * cell_weight[element.name][:, 0]
+    result["degeneration"] = np.sqrt(resistors)
+    result["load_sources"] = np.sqrt(sum(nodes[node] ** 2 * node_weight[:, 0, node] for node in nodes))
+    return result
 
 
 # ------------------------------------------------------------------------------
@@ -588,10 +782,12 @@ def bias_figures(state, peak, vcm_in):
 # ------------------------------------------------------------------------------
 # Every corner
 # ------------------------------------------------------------------------------
-def evaluate(x, processes, damping_cell):
+def evaluate(x, processes, damping_cell, characterised=None):
     """Figures by corner and the trim of each candidate."""
+    characterised = characterised or characterisation()
     synthesis = synthesise(x, processes, damping_cell)
-    states = {name: prepare(x, process, synthesis, damping_cell) for name, process in processes.items()}
+    states = {name: prepare(x, process, synthesis, damping_cell, characterised)
+              for name, process in processes.items()}
     untrimmed = {name: corner_at(state, np.ones(state.count)) for name, state in states.items()}
     trim = design_trim(states, untrimmed)
     by_corner = {name: figures(state, trim, untrimmed[name]) for name, state in states.items()}
@@ -673,6 +869,9 @@ def bounds(limits_path=kit.LIMITS):
         Bound("load_room",    "load_room_v",     0.0, None, 1.0, "load headroom"),
         Bound("overdrive_min", "overdrive_min_v", MOS_OVERDRIVE[0], None, 1.0, "fitted MOS range"),
         Bound("overdrive_max", "overdrive_max_v", None, MOS_OVERDRIVE[1], 1.0, "fitted MOS range"),
+        Bound("cm_phase",     "cm_pm_deg",       CMFB_PHASE_DEG + CMFB_MODEL_DEG, None, CMFB_PHASE_DEG,
+              "common-mode loop, codes 0 and 31, with the loop model's 5°"),
+        Bound("cm_ugf",       "cm_ugf_mhz",      CMFB_UGF_MIN_MHZ, None, CMFB_UGF_MIN_MHZ, "common-mode loop, codes 0 and 31"),
     ]
     return result
 
@@ -684,17 +883,44 @@ def violations(by_corner, sizes, bound_list):
     return np.stack(columns, axis=-1)
 
 
-SIZE_LIMITS = ("array_above_parasitics", "re_half_length_gm_cell", "re_half_length_gm_int", "hbt_count")
+SIZE_LIMITS = ("array_above_parasitics", "re_half_length_gm_cell", "re_half_length_gm_int", "hbt_count",
+               "array_floorplan")
 
 
-def size_limits(x, states):
-    """Bounds on sizes alone: arrays above their parasitics, Re halves of drawable length, HBT count."""
+def size_limits(x, states, trim):
+    """Bounds on sizes alone: arrays above their parasitics, Re halves of drawable length, HBT count
+    and fixed parts that the array floorplan holds."""
     state = next(iter(states.values()))
     result = [(1e-15 - state.array_tt.min(axis=-1)) / 1e-12]
     for role in ROLES:
         result.append((state.role[role]["re_l"] - RE_HALF_LENGTH_MAX_UM) / RE_HALF_LENGTH_MAX_UM)
     result.append((hbt_count(state) - FILTER_HBT_LIMIT) / FILTER_HBT_LIMIT)
+    result.append(array_floorplan(state, trim))
     return result
+
+
+def _significant(values, digits=4):
+    """Values rounded as the design file writes them."""
+    return np.array([float(f"{value:.{digits}g}") for value in np.ravel(values)]).reshape(np.shape(values))
+
+
+def array_floorplan(state, trim):
+    """How far the arrays' fixed part lies outside what the floorplan holds, in LSBs.
+
+    The drawn arrays take the trim from the design file, so the fit is judged
+    as the arrays' netlist writer judges it, on the written values. Outside
+    the floorplan the violation is the distance of the unrounded ratio from
+    the edge, so that a repair of the sizes sees it shrink.
+    """
+    from coast_sizer.cells import cap_array
+
+    low, lsb = _significant(trim.low), _significant(trim.lsb)
+    _, spares = cap_array.fixed_part(low, lsb)
+    unrounded = cap_array.FIXED_POSITIONS - low / lsb
+    inside = (spares >= 0) & (spares <= cap_array.SPARES_MAX)
+    outside = np.maximum(unrounded - (cap_array.SPARES_MAX + 0.5), -0.5 - unrounded)
+    distance = np.minimum(unrounded + 0.5, cap_array.SPARES_MAX + 0.5 - unrounded)
+    return np.where(inside, -np.abs(distance), np.maximum(outside, 0.01))
 
 
 def hbt_count(state):
@@ -749,31 +975,34 @@ class Outcome:
     population: int
     generations: int
     runs: list = None       # seed, feasible, current, area, evaluations of every run behind it
+    characterised: dict = None
+    fresh: object = None    # NSGA-II's own choice, where the point resumes from the built sizes
 
 
 def _problem_class():
     from pymoo.core.problem import Problem
 
     class Sizing(Problem):
-        def __init__(self, processes, damping_cell, bound_list):
+        def __init__(self, processes, damping_cell, bound_list, characterised):
             grids = variables()
             super().__init__(n_var=len(grids), n_obj=2,
                              n_ieq_constr=len(bound_list) * len(processes) + len(SIZE_LIMITS),
                              xl=0, xu=np.array([len(values) - 1 for _, values in grids]), vtype=int)
             self.processes, self.damping_cell, self.bound_list = processes, damping_cell, bound_list
+            self.characterised = characterised
             self.evaluations = 0
 
         def _evaluate(self, indices, out, *args, **kwargs):
             x = decode(indices)
-            by_corner, trim, _, states = evaluate(x, self.processes, self.damping_cell)
+            by_corner, trim, _, states = evaluate(x, self.processes, self.damping_cell, self.characterised)
             self.evaluations += len(indices)
             out["F"] = np.stack([by_corner["tt"]["idd_ma"], area(x, states, trim, self.damping_cell)], axis=-1)
-            out["G"] = violations(by_corner, size_limits(x, states), self.bound_list)
+            out["G"] = violations(by_corner, size_limits(x, states, trim), self.bound_list)
 
     return Sizing
 
 
-def optimise(processes, damping_cell, bound_list, seed=1, population=80, generations=60):
+def optimise(processes, damping_cell, bound_list, seed=1, population=80, generations=60, characterised=None):
     """NSGA-II over the index grids; the chosen point is the front's knee."""
     from pymoo.algorithms.moo.nsga2 import NSGA2
     from pymoo.operators.crossover.sbx import SBX
@@ -782,7 +1011,8 @@ def optimise(processes, damping_cell, bound_list, seed=1, population=80, generat
     from pymoo.operators.sampling.rnd import IntegerRandomSampling
     from pymoo.optimize import minimize
 
-    problem = _problem_class()(processes, damping_cell, bound_list)
+    characterised = characterised or characterisation()
+    problem = _problem_class()(processes, damping_cell, bound_list, characterised)
     algorithm = NSGA2(pop_size=population, sampling=IntegerRandomSampling(),
                       crossover=SBX(prob=0.9, eta=15, vtype=float, repair=RoundingRepair()),
                       mutation=PM(eta=20, vtype=float, repair=RoundingRepair()),
@@ -807,16 +1037,68 @@ def optimise(processes, damping_cell, bound_list, seed=1, population=80, generat
         start, polished = polish(problem, start, objective[chosen])
         front = np.vstack([front, polished[None, :]])
         front = front[_front(front, np.ones(len(front), dtype=bool))]
+    return _outcome(problem, start, front, bool(feasible.any()), seed, population, generations)
+
+
+def _outcome(problem, start, front, feasible, seed, population, generations):
+    processes, damping_cell, bound_list = problem.processes, problem.damping_cell, problem.bound_list
     x = decode(start[None, :])
-    by_corner, trim, _, states = evaluate(x, processes, damping_cell)
+    by_corner, trim, _, states = evaluate(x, processes, damping_cell, problem.characterised)
     constraint_chosen = problem.evaluate(start[None, :], return_values_of=["G"])[0]
     names = [f"{bound.name}@{corner}" for bound in bound_list for corner in processes]
     names += list(SIZE_LIMITS)
     broken = {name: float(value) for name, value in zip(names, constraint_chosen) if value > 0}
     return Outcome(damping_cell=damping_cell, x={name: float(value[0]) for name, value in x.items()},
                    by_corner=by_corner, trim=trim, front=front[np.argsort(front[:, 0])] if len(front) else front,
-                   evaluations=problem.evaluations, feasible=bool(feasible.any()), violations=broken,
-                   seed=seed, population=population, generations=generations)
+                   evaluations=problem.evaluations, feasible=feasible, violations=broken,
+                   seed=seed, population=population, generations=generations,
+                   characterised=problem.characterised)
+
+
+def encode(values):
+    """Index vector of a point given by name, each value on its grid."""
+    index = []
+    for name, grid in variables():
+        if name not in values:
+            raise SizingError(f"the point to resume from has no variable {name}")
+        value = float(values[name])
+        nearest = int(np.argmin(np.abs(grid - value)))
+        if not math.isclose(grid[nearest], value, rel_tol=1e-6, abs_tol=1e-9):
+            raise SizingError(f"{name} = {value:g} of the point to resume from lies off its grid")
+        index.append(nearest)
+    return np.array(index)
+
+
+def resume(processes, damping_cell, bound_list, characterised, values, rounds=60):
+    """Least move of the sizes the characterised cells were built at that meets every bound.
+
+    A read-back is exact at the built sizes and drifts with distance from
+    them, so a sizing round moves the built point only as far as its bounds
+    need, by single and paired grid steps of least total violation, and a
+    built point that meets every bound stays as it is.
+    """
+    problem = _problem_class()(processes, damping_cell, bound_list, characterised)
+    best = encode(values)
+    _, constraint = problem.evaluate(best[None, :], return_values_of=["F", "G"])
+    best_violation = float(np.maximum(constraint, 0).sum())
+    for _ in range(rounds):
+        if best_violation <= 0:
+            break
+        moved = False
+        for neighbours in (_single_steps(best, problem.xu), _pair_steps(best, problem.xu)):
+            values_f, constraint = problem.evaluate(neighbours, return_values_of=["F", "G"])
+            total = np.maximum(constraint, 0).sum(-1)
+            pick = int(np.lexsort((values_f[:, 1], total))[0])
+            if total[pick] < best_violation * (1 - 1e-9):
+                best, best_violation, moved = neighbours[pick], float(total[pick]), True
+                break
+        if not moved:
+            break
+    if best_violation > 0:
+        raise SizingError(f"the built point meets no bound set by single and paired grid steps (total violation "
+                          f"{best_violation:.3g} after {rounds} rounds); size it afresh with --fresh")
+    objective = problem.evaluate(best[None, :], return_values_of=["F"])[0]
+    return _outcome(problem, best, objective[None, :], True, seed=0, population=0, generations=0)
 
 
 def polish(problem, start, objective, rounds=10):

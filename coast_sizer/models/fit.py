@@ -10,8 +10,8 @@ import numpy as np
 from scipy.optimize import least_squares
 
 from coast_sizer import kit, spice
-from coast_sizer.filter.cell import thermal_voltage
 from coast_sizer.models import gummel, nthpower
+from coast_sizer.physics import thermal_voltage
 
 
 class FitError(Exception):

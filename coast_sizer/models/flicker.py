@@ -9,7 +9,7 @@ import numpy as np
 from scipy.optimize import least_squares
 
 from coast_sizer import kit, spice
-from coast_sizer.filter.cell import BOLTZMANN, KELVIN
+from coast_sizer.physics import BOLTZMANN, KELVIN
 
 SPECTRUM = "spectrum.txt"
 

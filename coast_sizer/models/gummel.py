@@ -6,7 +6,7 @@ from dataclasses import asdict, dataclass, fields
 import numpy as np
 from scipy.special import wrightomega
 
-from coast_sizer.filter.cell import BOLTZMANN, CHARGE, KELVIN, thermal_voltage
+from coast_sizer.physics import BOLTZMANN, CHARGE, KELVIN, thermal_voltage
 
 
 @dataclass(frozen=True)

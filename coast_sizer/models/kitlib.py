@@ -50,6 +50,14 @@ class RppdMismatch:
     smm_l_um: float         # length sigma in um for 1 um of width
     xw_um: float            # width offset
 
+    def sigma(self, w_um, l_um):
+        """Relative sigma of one straight rppd."""
+        weff = w_um + self.xw_um
+        sheet = self.smm_rsh_pct_um / 100 / math.sqrt(weff * l_um)
+        width = self.smm_w_um / math.sqrt(l_um) / weff
+        length = self.smm_l_um / math.sqrt(weff) / l_um
+        return math.sqrt(sheet**2 + width**2 + length**2)
+
 
 # ------------------------------------------------------------------------------
 # Reading

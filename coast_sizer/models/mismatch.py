@@ -7,7 +7,6 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from coast_sizer import cellbench, kit, spice
-from coast_sizer.filter import cell
 from coast_sizer.models import kitlib
 
 SAMPLES = 50
@@ -87,7 +86,7 @@ def mos_pair_sigma(terms, w_um, l_um, gm_over_id):
 
 
 def rppd_pair_sigma(w_um, l_um):
-    return math.sqrt(2) * cell.rppd_sigma(w_um, l_um)
+    return math.sqrt(2) * kitlib.rppd_mismatch().sigma(w_um, l_um)
 
 
 def hbt_pair_sigma(device="npn13G2"):

@@ -31,14 +31,15 @@ The ports are listed below in the order of the subcircuit.
 |---|---|---|
 | VBN | output | gate line of every gm_cell tail, from a replica carrying 2·It of gm_cell |
 | VBI | output | gate line of every gm_int tail, from a replica carrying 2·It of gm_int |
-| VBC | output | gate line of the node loads' common-mode feedback tails |
+| VBC | output | gate line of the node loads' common-mode feedback tails, from a replica of the larger tail |
 | VCM | output | output common-mode reference, 1.45 V, drives MOS gates only |
 | VDD | supply | 2.375 to 2.625 V |
 | VSS | ground | substrate, guard ring, dummies and every return |
 
 ## 3 Sizes
 
-The sizes below are those of `cells/bias.spice` at commit 96cc7be. Every
+The sizes below are those of `cells/bias.spice` at commit 0ed3c79 with the
+working tree of this change. Every
 npn13G2 is Nx = 1, le = 0.9 µm, we = 0.07 µm, taken from the gm_cell entry
 of the design file. Every rppd unit is 1 µm wide. The tail replicas read
 their sizes from the design file and from `cmfb_tail`, so they follow any
@@ -50,9 +51,9 @@ new sizing.
 | Core resistor Rp | XRP | rppd | w = 1 µm, l = 42.6 µm (11.01 kΩ) |
 | Core NMOS pair | XMN1, XMN2 | sg13_hv_nmos | w = 25 µm, l = 5 µm, 5 fingers each |
 | Core PMOS mirror | XMP1, XMP2 | sg13_hv_pmos | w = 30 µm, l = 4 µm, 2 fingers each |
-| VBN source and replica | XMON, XMRN, XRRN | pmos, nmos, rppd | 156/4 µm in 10 fingers, 25/1 µm in 5 fingers, 1 × 19.35 µm |
-| VBI source and replica | XMOI, XMRI, XRRI | pmos, nmos, rppd | 141/4 µm in 9 fingers, 20/1 µm in 4 fingers, 1 × 8.23 µm |
-| VBC source and replica | XMOC, XMRC, XRRC | pmos, nmos, rppd | 312/4 µm in 21 fingers, 50/1 µm in 10 fingers, 2 × 29.67 µm |
+| VBN source and replica | XMON, XMRN, XRRN | pmos, nmos, rppd | 147/4 µm in 10 fingers, 35/2 µm in 7 fingers, 1 × 6.32 µm |
+| VBI source and replica | XMOI, XMRI, XRRI | pmos, nmos, rppd | 162/4 µm in 11 fingers, 30/1 µm in 6 fingers, 1 × 17.2 µm |
+| VBC source and replica | XMOC, XMRC, XRRC | pmos, nmos, rppd | 300/4 µm in 20 fingers, 50/1 µm in 10 fingers, 2 × 30.86 µm |
 | VCM source | XMOV | sg13_hv_pmos | 120/4 µm in 8 fingers |
 | VCM resistors R2, R4, R5 | XRV1 to XRV2, XRT1 to XRT8, XRB1 to XRB21 | rppd | 2 units of 42.6 µm, 8 segments of 40.66 µm, 21 units |
 | VCM device | XQV | npn13G2 | 1 instance |
@@ -86,25 +87,31 @@ below with the current they give at tt.
 
 | Output | Ratio | Width, fingers | Current at tt |
 |---|---|---|---|
-| VBN | 5.2 | 156 µm, 10 of 15.6 µm | 2·It of gm_cell, 26.0 µA |
-| VBI | 4.7 | 141 µm, 9 of 15.67 µm | 2·It of gm_int, 23.5 µA |
-| VBC | 10.4 | 312 µm, 21 of 14.86 µm | `cmfb_tail` current, 52.0 µA |
+| VBN | 4.9 | 147 µm, 10 of 14.7 µm | 2·It of gm_cell, 24.5 µA |
+| VBI | 5.4 | 162 µm, 11 of 14.73 µm | 2·It of gm_int, 27.0 µA |
+| VBC | 10.0 | 300 µm, 20 of 15 µm | `cmfb_tail` current, 50.0 µA |
 | VCM | 4 | 120 µm, 8 of 15 µm | 20.0 µA |
 
-The width ratios are exact. The output sources sit at 1.05 to 1.68 V of
+The node loads' common-mode feedback tails are sized in the design file,
+40 µA a tail in node_load1 and 50 µA in node_load2. `cmfb_tail` draws every
+tail with the same width per µA and the same degeneration drop, so one gate
+line serves both, and the VBC replica is the larger tail (node_load2's).
+
+The width ratios are exact. The output sources sit at 1.05 to 1.69 V of
 source-drain voltage at tt against 0.86 V for the diode, which the 4 µm
 length holds to +0.1 to +0.2 % (simulated per device). The larger error is
-the replica's drain, which sits at VGS plus its degeneration drop (0.78 to
-1.08 V over the corners) while a tail's drain sits lower. A tail copy with
-its drain at 0.6 V carries 1.4 % less than its replica at tt, and 0.3 to
-1.9 % less than the sizer's current over tt, ss and ff. The sizer's model of the
+the replica's drain, which sits at VGS plus its degeneration drop (0.77 to
+1.07 V over the corners) while a tail's drain sits lower. A tail copy with
+its drain at 0.6 V carries 0.7 to 1.2 % less than its mirror ratio times
+the simulated reference at tt, and from 0.4 % more to 1.6 % less than the
+sizer's current over tt, ss and ff. The sizer's model of the
 tail current at a corner is `cell.tail_current`, It(tt)·(VT/VT(27 °C))/(R/R(tt)),
 which the core follows exactly apart from NF.
 
 The tail limit is 5 %. A tail error moves G by the share 2VT/It takes of
 Re + 2VT/It, one fifth of the error for gm_cell (degeneration ratio 3.9) and
-one eighth for gm_int (7.1), so 5 % keeps G within 1 %, under one trim
-step of 1.70 %.
+one ninth for gm_int (8.0), so 5 % keeps G within 1 %, under one trim
+step of 1.82 %.
 
 ### 4.3 VCM
 
@@ -116,24 +123,26 @@ VCM = k·VBE + 4·2·Iref·Rp = k·VBE + 8·NF·VT·ln 8, with k = 1 + R4/R5.
 
 The PTAT part, 8 × 55.04 mV = 0.4403 V at 27 °C, depends only on unit
 counts. R5 is 21 units (231.2 kΩ), so it draws 3.2 µA and XQV carries
-16.80 µA, where the Gummel fit gives VBE = 0.7404 V (the bench shows
-0.7405 V and 16.84 µA). The netlist writer sets k from the design's VCM,
+16.80 µA, where the Gummel fit gives VBE = 0.7404 V (the bench showed
+0.7405 V and 16.84 µA at commit 96cc7be, whose core and VCM generator this
+change leaves as they were). The netlist writer sets k from the design's VCM,
 k = (1.45 − 0.4403)/0.7404 = 1.3636, which R4 gives as 8 segments of
-40.66 µm. The hand value is 1.450 V against 1.4538 V in the schematic bench
+40.66 µm. The hand value is 1.450 V against 1.4544 V in the schematic bench
 at tt.
 
 The PTAT part rises by 1.467 mV/K at a fixed NF. With the fitted XTI and
 EG, and XQV's current rising from 12.2 to 20.7 µA over −40 to 85 °C, k·VBE
 falls by about as much, and the hand model gives 1.4443, 1.4500 and
 1.4503 V at −40, 27 and 85 °C. The bench's temperature sweep at tt gives
-1.4391, 1.4538 and 1.4650 V, a slope of about +0.2 mV/K. XQV's VBE agrees
-with the hand model within 1.3 mV at both ends, and the difference lies in
-the PTAT part. The core's drop across Rp is 42.12 and 66.83 mV at −40 and
-85 °C against 42.76 and 65.68 mV at a fixed NF, so it rises about 3 % faster
-than absolute temperature. The Gummel fits of the ff corner (−40 °C) and the
+1.4397, 1.4544 and 1.4658 V, a slope of about +0.2 mV/K. In the run at
+commit 96cc7be, XQV's VBE agreed with the hand model within 1.3 mV at both
+ends, and the difference lies in the PTAT part. The core's drop across Rp
+in that run was 42.12 and 66.83 mV at −40 and 85 °C against 42.76 and
+65.68 mV at a fixed NF, so it rises about 3 % faster than absolute
+temperature. The Gummel fits of the ff corner (−40 °C) and the
 ss corner (85 °C) show the same trend, with NF of 1.015 and 1.035.
 
-Over the supply range VCM changes by 5.4 mV at tt, because Iref rises by
+Over the supply range VCM changes by 5.5 mV at tt, because Iref rises by
 1.0 % through the finite output resistance of the core.
 
 ### 4.4 Start-up
@@ -149,8 +158,10 @@ saturation of XMP1. That is 1.61 + 0.2 = 1.81 V at tt, which a 1 ms ramp to
 ## 5 Layout
 
 The layout is generated by `layout/bias.py` (`make build/gds/bias.gds`),
-which reads the device sizes from `cells/bias.spice`. It measures
-288.46 × 84.36 µm (24 336 µm²).
+which reads the device sizes from `cells/bias.spice`. Run into `/tmp` as the
+Makefile runs it, on commit 0ed3c79 with this change's working tree, it
+measures 292.84 × 83.70 µm (24 511 µm²) and has the same geometry as
+`build/gds/bias.gds`.
 
 - The HBTs form a 5 × 5 array at 6.55 × 7.0 µm pitch inside one closed p+
   guard ring tied to VSS, under one pSD sheet (`drawing.hbt_psd_sheet`).
@@ -174,11 +185,14 @@ which reads the device sizes from `cells/bias.spice`. It measures
   VBN, VBI, VBC and VCM are labelled on their Metal3 tracks, VDD and VSS on
   their Metal1 rails.
 
-`signoff run build/try/bias.toml --only drc,lvs,pex -j 1` with the cell's
-[[cell]] entry of `signoff/lpf.toml` (parasitics = "rc") passed DRC with
-no violation, LVS with 74 devices and 6 ports matched, and RC extraction
-with 966.9 fF and 598 resistors of wiring. signoff notes that Magic
-extracts no resistance in the wires to an npn13G2.
+At commit 96cc7be, `signoff run build/try/bias.toml --only drc,lvs,pex -j 1`
+with the cell's [[cell]] entry of `signoff/lpf.toml` (parasitics = "rc")
+passed DRC with no violation, LVS with 74 devices and 6 ports matched, and
+RC extraction with 966.9 fF and 598 resistors of wiring. signoff notes that
+Magic extracts no resistance in the wires to an npn13G2. The present
+layout was extracted by `signoff extract` into `build/extracted/bias.spice`,
+which holds 982.4 fF and 634 resistors of wiring, and the netgen comparison
+of that run matched the schematic. DRC was not run on it with this change.
 
 ## 6 Bench Results
 
@@ -193,37 +207,39 @@ current first reaches 90 % of its final value. A start-up passes when the
 supply reaches VDD within 1 %, the final current equals the DC bench's
 within 1 % and the start comes at most 50 µs after the end of the ramp.
 
-The figures below were made at commit 96cc7be by
-`coast-sizer bench bias --jobs 1 --figures doc/figures` on the schematic.
+The figures below were made on commit 0ed3c79 with this change's working
+tree by `coast-sizer bench bias --jobs 2 --figures doc/figures` on the
+schematic, at 05:14:22 UTC on 2026-12-24 (6.6 s on two cores).
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Reference current (µA) | 5.013 | 5.420 | 4.333 | |
+| Reference current (µA) | 5.017 | 5.424 | 4.338 | |
 | VT·ln 8/Rp (µA) | 4.885 | 5.240 | 4.257 | |
-| Reference against VT·ln 8/Rp | +2.6 % | +3.4 % | +1.8 % | within 5 % |
-| VBN tail copy, sizer (µA) | 25.75, 26.00 | 27.81, 27.89 | 22.27, 22.66 | within 5 % |
-| VBI tail copy, sizer (µA) | 23.24, 23.50 | 25.11, 25.21 | 20.09, 20.48 | within 5 % |
-| VBC tail copy, sizer (µA) | 51.49, 52.00 | 55.58, 55.78 | 44.55, 45.32 | within 5 % |
-| VBN, VBI, VBC (V) | 0.913, 0.821, 1.002 | 0.968, 0.856, 1.077 | 0.847, 0.778, 0.915 | |
-| VCM (V) | 1.4538 | 1.4719 | 1.4397 | 1.40 to 1.50 |
-| Bias supply current (µA) | 132.7 | 143.1 | 115.1 | below 150 |
-| Start, 1 µs ramp (µs) | 0.793 | 0.879 | 0.707 | |
+| Reference against VT·ln 8/Rp | +2.7 % | +3.5 % | +1.9 % | within 5 % |
+| VBN tail copy, sizer (µA) | 24.42, 24.50 | 26.40, 26.28 | 21.12, 21.35 | within 5 % |
+| VBI tail copy, sizer (µA) | 26.78, 27.00 | 28.93, 28.96 | 23.16, 23.53 | within 5 % |
+| VBC tail copy, sizer (µA) | 49.55, 50.00 | 53.49, 53.64 | 42.88, 43.57 | within 5 % |
+| VBN, VBI, VBC (V) | 0.809, 0.888, 0.999 | 0.839, 0.939, 1.074 | 0.772, 0.828, 0.912 | |
+| VCM (V) | 1.4544 | 1.4725 | 1.4403 | 1.40 to 1.50 |
+| Bias supply current (µA) | 132.8 | 143.2 | 115.2 | below 150 |
+| Start, 1 µs ramp (µs) | 0.793 | 0.878 | 0.707 | |
 | Start, 1 ms ramp (ms) | 0.702 | 0.723 | 0.686 | |
 
 The same command with `--netlist build/extracted/bias.spice --view
-extracted`, on the netlist of `signoff extract build/try/bias.toml bias`,
-gave the figures below.
+extracted`, on the netlist that `signoff extract` wrote for the present
+layout, gave the figures below. It ran first, at 05:13:59 UTC (22.9 s), so
+the plots in `doc/figures` are those of the schematic run.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
 | Reference current (µA) | 4.962 | 5.370 | 4.284 | |
 | Reference against VT·ln 8/Rp | +1.6 % | +2.5 % | +0.6 % | within 5 % |
-| VBN tail copy, sizer (µA) | 25.53, 26.00 | 27.61, 27.89 | 22.06, 22.66 | within 5 % |
-| VBI tail copy, sizer (µA) | 23.05, 23.50 | 24.94, 25.21 | 19.91, 20.48 | within 5 % |
-| VBC tail copy, sizer (µA) | 51.17, 52.00 | 55.28, 55.78 | 44.24, 45.32 | within 5 % |
+| VBN tail copy, sizer (µA) | 24.24, 24.50 | 26.23, 26.28 | 20.94, 21.35 | within 5 % |
+| VBI tail copy, sizer (µA) | 26.53, 27.00 | 28.68, 28.96 | 22.91, 23.53 | within 5 % |
+| VBC tail copy, sizer (µA) | 49.23, 50.00 | 53.18, 53.64 | 42.56, 43.57 | within 5 % |
 | VCM (V) | 1.4495 | 1.4673 | 1.4360 | 1.40 to 1.50 |
 | Bias supply current (µA) | 131.3 | 141.8 | 113.8 | below 150 |
-| Start, 1 µs ramp (µs) | 0.928 | 1.033 | 0.822 | |
+| Start, 1 µs ramp (µs) | 0.931 | 1.037 | 0.826 | |
 | Start, 1 ms ramp (ms) | 0.702 | 0.723 | 0.686 | |
 
 Every check passed on both netlists at tt, ss and ff. The start-up
@@ -239,43 +255,46 @@ the schematic at tt.
 
 | Condition | Reference current (µA) | VCM (V) |
 |---|---|---|
-| VDD 2.375 V | 4.986 | 1.4509 |
-| VDD 2.625 V | 5.038 | 1.4563 |
-| −40 °C | 3.859 | 1.4391 |
-| 85 °C | 6.002 | 1.4650 |
+| VDD 2.375 V | 4.990 | 1.4516 |
+| VDD 2.625 V | 5.042 | 1.4570 |
+| −40 °C | 3.862 | 1.4397 |
+| 85 °C | 6.008 | 1.4658 |
 
 Both benches were also run at the four crossings of
 `benches/crossings.toml` with `--corners-file benches/crossings.toml --out
-build/bench/crossings`, on both netlists. The reference started at every
+build/bench/crossings --jobs 2`, on both netlists, at 05:14:28 UTC (6.6 s)
+and 05:14:35 UTC (26.3 s). The reference started at every
 crossing from both ramps, within 1 % of its operating point and during the
 ramp. The other figures are listed below, schematic first and extracted
 second.
 
 | Figure | slow_cold | fast_hot_low | slow_mos_fast_passives | fast_mos_slow_passives |
 |---|---|---|---|---|
-| Reference against VT·ln 8/Rp | −0.5 %, −1.5 % | +3.9 %, +2.7 % | −1.0 %, −2.1 % | +5.0 %, +4.1 % |
-| Worst tail against the sizer | −4.9 %, −5.6 % (VBI) | +0.6 % (VBI), −0.4 % (VBN) | −5.4 %, −6.3 % (VBI) | +1.9 %, +1.1 % (VBI) |
-| VCM (V) | 1.4403, 1.4374 | 1.4570, 1.4514 | 1.4289, 1.4254 | 1.4817, 1.4770 |
-| Bias supply current (µA) | 91.8, 90.9 | 175.8, 173.9 | 111.6, 110.3 | 145.7, 144.4 |
+| Reference against VT·ln 8/Rp | −0.4 %, −1.5 % | +4.0 %, +2.7 % | −0.9 %, −2.1 % | +5.1 %, +4.1 % |
+| Worst tail against the sizer | −4.3 %, −5.2 % (VBI) | +1.2 %, +0.4 % (VBN) | −4.9 %, −5.9 % (VBI) | +2.4 %, +1.8 % (VBN) |
+| VCM (V) | 1.4408, 1.4374 | 1.4579, 1.4514 | 1.4296, 1.4254 | 1.4824, 1.4770 |
+| Bias supply current (µA) | 91.9, 91.0 | 176.0, 173.9 | 111.7, 110.3 | 145.9, 144.4 |
 | Start, 1 ms ramp (ms) | 0.793, 0.793 | 0.687, 0.686 | 0.800, 0.799 | 0.615, 0.615 |
 
 VCM stays within 1.40 to 1.50 V at every crossing. Three limits are missed
-there. The tails run up to 6.3 % under the sizer at slow MOS and −40 °C,
-because the replicas' drains sit at 0.86 to 1.01 V of VGS and degeneration
-against the tails' 0.6 V. The bias draws 175.8 µA at fast_hot_low, where
-every current rises with VT/R. The schematic's reference is 5.04 % above
-VT·ln 8/Rp at fast_mos_slow_passives, of which NF (1.035 in the 85 °C fit)
-makes 3.5 %.
+there. The tails of the extracted netlist run up to 5.9 % under the sizer at
+slow MOS and −40 °C (VBI at slow_cold, every role at
+slow_mos_fast_passives), because the replicas' drains sit at 0.85 to
+1.00 V of VGS and degeneration against the tails' 0.6 V. The schematic's
+tails stay within 4.9 % there. The bias draws 176.0 µA (schematic) and
+173.9 µA (extracted) at fast_hot_low, where every current rises with VT/R.
+The schematic's reference is 5.10 % above VT·ln 8/Rp at
+fast_mos_slow_passives, of which NF (1.035 in the 85 °C fit) makes 3.5 %.
 
 ## 8 Known Limits
 
 - The diode replicas do not follow a tail's drain voltage, so at slow MOS
-  and −40 °C the tails are 4.3 to 6.3 % under the sizer's current. The
-  tt, ss and ff corners stay within 2.8 %.
+  and −40 °C the tails are 3.8 to 5.9 % under the sizer's current. The
+  tt, ss and ff corners stay within 2.6 %.
 - The bias supply current is 133 µA at tt, of which the VBC replica takes
-  52 µA, and 175.8 µA at fast_hot_low.
+  50 µA, and 176.0 µA at fast_hot_low.
 - The reference current follows NF·VT·ln 8/Rp, and the hand comparison
-  without NF leaves +0.6 to +3.4 % at tt, ss and ff.
+  without NF leaves +0.6 to +3.5 % at tt, ss and ff.
 - VCM rises by about 0.2 mV/K at tt (26 mV over −40 to 85 °C), because the
   core's ΔVBE rises about 3 % faster than absolute temperature. R4 is set
   from the hand VBE at 27 °C only.
@@ -284,4 +303,5 @@ makes 3.5 %.
   small near 0.7 V of supply without them. With both, every corner and
   crossing started on both netlists at four time steps (the ramp and
   settling divided into 1500 to 3000 steps).
+- The present layout was not run through the kit's DRC with this change.
 - Mismatch of the core and of the mirrors is not simulated.

@@ -31,17 +31,18 @@ the same ports.
 ## 3 Sizes
 
 The sizes below are read from `design/lpf.json` by both the netlist writer
-and the layout script. Every npn13G2 is Nx = 1, le = 0.9 µm, we = 0.07 µm.
+and the layout script, at commit 0ed3c79 with the working tree of this
+change. Every npn13G2 is Nx = 1, le = 0.9 µm, we = 0.07 µm.
 
 | Device | Instance | gm_cell | gm_int |
 |---|---|---|---|
-| npn13G2, side A | XQA1 to XQAN | N = 56 | N = 55 |
-| npn13G2, side B | XQB1 to XQBN | N = 56 | N = 55 |
-| npn13G2, dummies, every terminal on VSS | XQD | 48 | 50 |
-| rppd, Re halves | XREP, XREN | w = 2 µm, l = 60.18 µm each | w = 2 µm, l = 120.0 µm each |
-| sg13_hv_nmos, tail | XMT | w = 25 µm, l = 1 µm, 5 fingers | w = 20 µm, l = 1 µm, 4 fingers |
-| rppd, tail degeneration | XRT | w = 1 µm, l = 19.35 µm | w = 1 µm, l = 8.23 µm |
-| It per side at tt | | 13.0 µA | 11.75 µA |
+| npn13G2, side A | XQA1 to XQAN | N = 52 | N = 62 |
+| npn13G2, side B | XQB1 to XQBN | N = 52 | N = 62 |
+| npn13G2, dummies, every terminal on VSS | XQD | 46 | 56 |
+| rppd, Re halves | XREP, XREN | w = 3 µm, l = 95.38 µm each | w = 2 µm, l = 117.7 µm each |
+| sg13_hv_nmos, tail | XMT | w = 35 µm, l = 2 µm, 7 fingers | w = 30 µm, l = 1 µm, 6 fingers |
+| rppd, tail degeneration | XRT | w = 1 µm, l = 6.32 µm | w = 1 µm, l = 17.2 µm |
+| It per side at tt | | 12.25 µA | 13.5 µA |
 
 The schematics `cells/gm_cell.spice` and `cells/gm_int.spice` are generated
 by `coast-sizer netlist` and are compared with a fresh build in every
@@ -51,28 +52,29 @@ model scales only with Nx, so le and we change no simulated figure.
 
 ## 4 Hand Calculation
 
-For gm_cell, It = 13.0 µA per side and Re = 15.6 kΩ (two halves of 7.80 kΩ
-at 260 Ω per square and an effective width of 2.006 µm). At 27 °C
-VT = 25.87 mV, so 2·VT/It = 3.98 kΩ and
+For gm_cell, It = 12.25 µA per side and Re = 16.50 kΩ (two halves of
+8.25 kΩ at 260 Ω per square and an effective width of 3.006 µm). At 27 °C
+VT = 25.86 mV, so 2·VT/It = 4.22 kΩ and
 
-G = 1/(Re + 2·VT/It) = 1/(15.6 kΩ + 3.98 kΩ) = 51.07 µS,
+G = 1/(Re + 2·VT/It) = 1/(16.50 kΩ + 4.22 kΩ) = 48.26 µS,
 
 with a degeneration ratio Re/(2·VT/It) of 3.9. Each half drops It·Re/2 =
-101 mV. For gm_int, It = 11.75 µA and Re = 31.1 kΩ give G = 28.17 µS, a ratio
-of 7.1 and 183 mV per half. The sizer's own G at tt adds the HBT's α and
-internal emitter resistance from the Gummel fit: 50.76 and 28.05 µS.
+101 mV. For gm_int, It = 13.5 µA and Re = 30.51 kΩ give G = 29.12 µS, a ratio
+of 8.0 and 206 mV per half. The sizer's own G at tt adds the HBT's α and
+internal emitter resistance from the Gummel fit: 47.96 and 29.01 µS.
 
 The input-referred thermal noise of the cell is 4kT·(Re + VT/It), which is
-17.08 nV/√Hz for gm_cell and 23.49 nV/√Hz for gm_int at 27 °C. The tail adds
+17.56 nV/√Hz for gm_cell and 23.18 nV/√Hz for gm_int at 27 °C. The tail adds
 none, because its current splits equally between the halves.
 
 The offset sigma has two terms. The kit gives every npn13G2 instance a 10 %
 spread of its saturation current, so the pair gives √2·VT·0.10/√N, which is
-0.489 mV for N = 56. Each rppd half of 2 × 60.18 µm has a relative sigma of
-0.151 % from the kit's R3 mismatch terms, so the halves add
-It·√2·7.80 kΩ·0.151 % = 0.217 mV. Together they give 0.535 mV at 27 °C. Both
-terms are proportional to absolute temperature, so the sigma at 85 °C is
-about 1.19 times the value at 27 °C.
+0.507 mV for N = 52. Each rppd half of 3 × 95.38 µm has a relative sigma of
+0.095 % from the kit's R3 mismatch terms, so the halves add
+It·√2·8.25 kΩ·0.095 % = 0.136 mV. Together they give 0.525 mV at 27 °C. For
+gm_int (N = 62, halves of 2 × 117.7 µm at 0.108 %) the terms are 0.465 and
+0.315 mV, 0.561 mV together. Both terms are proportional to absolute
+temperature, so the sigma at 85 °C is about 1.19 times the value at 27 °C.
 
 ## 5 Layout
 
@@ -84,11 +86,11 @@ pair is two complementary ABBA rows with their bases facing, neighbouring
 pairs face each other collector to collector, and the orientation of each
 pair and the side of any padding dummy are chosen so that the leftover
 devices of odd rows cancel. The centroid of each side is then within 0.5/N
-of a pitch of the centre in x and 1.5/N in y, and exactly on it for N = 56.
-A ring of dummy HBTs surrounds the array inside one closed p+ guard ring tied
-to VSS. The Re halves are mirror images about the cell's vertical axis and
-meet at MID, with the tail centred below their midpoint, its degeneration
-below it and a substrate tap beside it.
+of a pitch of the centre in x and 1.5/N in y, and exactly on it for N = 52
+and N = 62. A ring of dummy HBTs surrounds the array inside one closed p+
+guard ring tied to VSS. The Re halves are mirror images about the cell's
+vertical axis and meet at MID, with the tail centred below their midpoint,
+its degeneration below it and a substrate tap beside it.
 
 The routing uses the layers below.
 
@@ -99,28 +101,34 @@ The routing uses the layers below.
 | Metal3 | emitter tracks (EP, EN) over the emitter pads |
 | Metal4 | straps joining each side's tracks over the full array height, OUTP and EP on the left, OUTN and EN on the right, and base straps over the side dummy columns |
 
-The sizes below were printed by `make layouts`, and the areas and wiring
-capacitances come from `signoff run signoff/lpf.toml --only drc,lvs,pex -j 2`
-and `signoff extract`, which passed DRC, LVS and extraction on all seven
-cells at commit a92f2d2. The four cells named with their N are layout test
-cells of the same script at gm_cell's other sizes.
+The sizes below were printed by the layout script, run into `/tmp` as the
+Makefile runs it (`klayout -zz -rd out=/tmp/gm/NAME.gds -rd cell=NAME -rd
+name=NAME -r layout/gm_cell.py`, and `-rd n=N` for the test cells) on commit
+0ed3c79 with this change's working tree. Every layout has the same geometry
+as its `build/gds/NAME.gds`. The wiring capacitances of gm_cell and gm_int
+are those of `build/extracted/NAME.spice`, the resistance and capacitance
+extraction that `signoff extract` wrote for these layouts, whose netgen
+comparison matched both roles. The four cells named with their N are layout
+test cells of the same script at gm_cell's other sizes. They were not
+extracted with this change, and DRC was not run on any of the layouts.
 
 | Cell | N | Width × height (µm) | Area (µm²) | Wiring capacitance (fF) | OUTP to OUTN (fF) |
 |---|---|---|---|---|---|
-| gm_cell | 56 | 123.58 × 88.66 | 10 957 | 565.9 | 113.5 |
-| gm_int | 55 | 243.22 × 88.66 | 21 564 | 644.9 | 122.1 |
-| gm_cell_n117 | 117 | 123.58 × 144.26 | 17 828 | 1165.4 | 246.0 |
-| gm_cell_n41 | 41 | 123.58 × 74.76 | 9 239 | 458.6 | 84.7 |
-| gm_cell_n5 | 5 | 123.58 × 46.96 | 5 803 | | |
-| gm_cell_n4 | 4 | 123.58 × 46.96 | 5 803 | | |
-| gm_cell_n1 | 1 | 123.58 × 46.96 | 5 803 | | |
+| gm_cell | 52 | 193.98 × 89.66 | 17 392 | 580.0 | 104.8 |
+| gm_int | 62 | 238.62 × 88.66 | 21 156 | 671.0 | 130.8 |
+| gm_cell_n117 | 117 | 193.98 × 145.26 | 28 178 | | |
+| gm_cell_n41 | 41 | 193.98 × 75.76 | 14 696 | | |
+| gm_cell_n5 | 5 | 193.98 × 47.96 | 9 303 | | |
+| gm_cell_n4 | 4 | 193.98 × 47.96 | 9 303 | | |
+| gm_cell_n1 | 1 | 193.98 × 47.96 | 9 303 | | |
 
-The width is set by the two Re halves end to end. The sizer counts 31 fF of
-OUTP to OUTN coupling per 16 devices of a side, which gives 108.5 fF at
-N = 56 against the 113.5 fF extracted. These figures come from the
-capacitance-only extraction. Both roles are now extracted with wire
-resistance as well (`parasitics = "rc"`), except the wires to the npn13G2
-terminals, which Magic leaves without resistance.
+The width is set by the two Re halves end to end. The sizer does not
+estimate the wiring. It reads the input and output capacitances of the
+extracted roles back from `models/cells.json`, which hold the HBT junctions
+and the wiring (206.8 fF differential at the outputs of gm_cell at tt), and
+scales them with N. Both roles are extracted with wire resistance
+(`parasitics = "rc"`), except the wires to the npn13G2 terminals, which
+Magic leaves without resistance.
 
 ## 6 Bench Results
 
@@ -129,75 +137,88 @@ about 1.45 V and bias the tail from a mirror of the same device fed with
 2·It. They are `benches/gm_cell_dc.sp` (operating point, G and a DC sweep of
 ±160 mV), `benches/gm_cell_noise.sp` (input-referred noise at 100 kHz and
 every device's contribution) and `benches/gm_cell_mc.sp` (offset of one
-mismatch sample with a fixed seed). The figures below were made for gm_cell
-by `coast-sizer characterise --jobs 3 --mismatch tt,ss` on the schematic and
-by the same command with `--netlist build/extracted/gm_cell.spice --view
-extracted` on the netlist that `signoff extract` wrote, both at commit
-a92f2d2. The two netlists gave the same figures to the digits shown, except
-the offset and the tail's share of the noise. gm_int has no bench run yet.
+mismatch sample with a fixed seed). The figures below were made on commit
+0ed3c79 with this change's working tree by `coast-sizer bench gm_cell
+--jobs 2 --mismatch tt,ss` on the schematic and by the same command with
+`--netlist build/extracted/gm_cell.spice --view extracted` on the netlist
+that `signoff extract` wrote, and by the same two commands for gm_int, from
+05:16:15 to 05:19:42 UTC on 2026-12-24. On two cores the runs took 34.5 s
+(gm_cell, schematic), 56.9 s (gm_cell, extracted), 39.9 s (gm_int,
+schematic) and 76.1 s (gm_int, extracted). Every check passed on both roles
+and both netlists. Each cell of the tables below gives the schematic first
+and the extraction second.
+
+The figures of gm_cell are listed below.
 
 | Figure | tt | ss | ff | Limit or model |
 |---|---|---|---|---|
-| It per side (µA) | 12.89 | 12.93 | 12.84 | 13.0 from the mirror |
-| G (µS) | 50.60 | 44.67 | 58.43 | 50.95 at tt, within 10 % |
-| VCE at the operating point (V) | 0.626 | 0.545 | 0.722 | |
-| Highest VCE over ±160 mV (V) | 0.682 | 0.600 | 0.778 | below 1.5 |
-| Tail drain, MID (V) | 0.723 | 0.793 | 0.638 | |
-| Noise at 100 kHz (nV/√Hz) | 17.19 | 19.96 | 14.17 | 17.10 at tt, within 20 % |
-| Tail share of the output noise, schematic | 1e-22 | 8e-22 | 1e-21 | below 0.01 |
-| Tail share of the output noise, extracted (capacitance only) | 2e-20 | 4e-20 | 5e-21 | below 0.01 |
-| Output current at +150 mV over G·150 mV | 0.972 | 0.978 | 0.964 | |
+| It per side (µA) | 12.21, 12.16 | 12.24, 12.19 | 12.16, 12.10 | 12.25 from the mirror |
+| G (µS) | 47.88, 47.70 | 42.26, 42.12 | 55.30, 55.07 | 48.18 at tt, within 10 % |
+| VCE at the operating point (V) | 0.627, 0.627 | 0.545, 0.545 | 0.723, 0.723 | |
+| Highest VCE over ±160 mV (V) | 0.682, 0.682 | 0.600, 0.600 | 0.778, 0.778 | below 1.5 |
+| Tail drain, MID (V) | 0.722, 0.722 | 0.792, 0.793 | 0.638, 0.638 | |
+| Noise at 100 kHz (nV/√Hz) | 17.67, 17.70 | 20.52, 20.55 | 14.56, 14.59 | 17.58 at tt, within 20 % |
+| Tail share of the output noise | 2e-22, 3.2e-9 | 3e-22, 2.5e-9 | 8e-24, 3.9e-9 | below 0.01 |
+| Output current at +150 mV over G·150 mV | 0.972, 0.972 | 0.978, 0.978 | 0.964, 0.964 | |
 
-G moves with rppd over the corners (wcs at ss, bcs at ff), because the bench
-holds It fixed. In the filter the bias reference makes It track rppd, so G
-tracks 1/R.
+The figures of gm_int are listed below.
 
-The extraction with wire resistance was run through the same command with
-`--jobs 1` after commit 8c16e30. It gives the figures below, and the
-same offset sigmas as the capacitance-only extraction. The tail's share of
-the noise rises to about 1e-7, because the split VSS net now has resistance
-between the tail's degeneration and the other VSS pieces, but it stays five
-orders below the limit.
-
-| Figure, extracted with resistance | tt | ss | ff | Limit or model |
+| Figure | tt | ss | ff | Limit or model |
 |---|---|---|---|---|
-| It per side (µA) | 12.86 | 12.90 | 12.80 | 13.0 from the mirror |
-| G (µS) | 50.40 | 44.51 | 58.17 | 50.95 at tt, within 10 % |
-| Highest VCE over ±160 mV (V) | 0.682 | 0.600 | 0.778 | below 1.5 |
-| Noise at 100 kHz (nV/√Hz) | 17.23 | 20.00 | 14.20 | 17.10 at tt, within 20 % |
-| Tail share of the output noise | 5.7e-8 | 4.5e-8 | 7.1e-8 | below 0.01 |
+| It per side (µA) | 13.33, 13.30 | 13.37, 13.35 | 13.26, 13.24 | 13.5 from the mirror |
+| G (µS) | 28.97, 28.90 | 25.76, 25.70 | 33.03, 32.95 | 29.04 at tt, within 10 % |
+| VCE at the operating point (V) | 0.625, 0.625 | 0.542, 0.542 | 0.721, 0.721 | |
+| Highest VCE over ±160 mV (V) | 0.693, 0.693 | 0.611, 0.611 | 0.791, 0.791 | below 1.5 |
+| Tail drain, MID (V) | 0.622, 0.622 | 0.681, 0.681 | 0.549, 0.549 | |
+| Noise at 100 kHz (nV/√Hz) | 23.32, 23.35 | 27.07, 27.10 | 19.28, 19.30 | 23.22 at tt, within 20 % |
+| Tail share of the output noise | 7e-24, 1.3e-8 | 3e-24, 1.0e-8 | 4e-23, 1.6e-8 | below 0.01 |
+| Output current at +150 mV over G·150 mV | 0.996, 0.995 | 0.996, 0.996 | 0.995, 0.995 | |
+
+The bench's models of G and noise take Re at the drawn width, without the
+0.006 µm of section 4. G moves with rppd over the corners (wcs at ss, bcs at
+ff), because the bench holds It fixed. In the filter the bias reference
+makes It track rppd, so G tracks 1/R. The tail's share of the noise is
+2.5e-9 to 1.6e-8 on the extraction, because the split VSS net has resistance
+between the tail's degeneration and the other VSS pieces, but it stays six
+orders below the limit. gm_int is closer to linear at ±150 mV, because its degeneration
+ratio is twice that of gm_cell.
 
 The offset sigma over 50 mismatch samples (seeds 1 to 50) is given below.
 
-| Netlist | tt sigma (mV) | tt prediction | ss sigma (mV) | ss prediction | Limit |
-|---|---|---|---|---|---|
-| schematic | 0.449 | 0.535 | 0.536 | 0.623 | within 25 % |
-| extracted | 0.509 | 0.535 | 0.607 | 0.623 | within 25 % |
+| Cell | Netlist | tt sigma (mV) | tt prediction | ss sigma (mV) | ss prediction | Limit |
+|---|---|---|---|---|---|---|
+| gm_cell | schematic | 0.420 | 0.525 | 0.504 | 0.620 | within 25 % |
+| gm_cell | extracted | 0.571 | 0.525 | 0.687 | 0.620 | within 25 % |
+| gm_int | schematic | 0.572 | 0.562 | 0.669 | 0.638 | within 25 % |
+| gm_int | extracted | 0.478 | 0.562 | 0.567 | 0.638 | within 25 % |
 
 The two netlists number their devices differently, so the same seeds give
-different draws. The schematic's sigma is 16 % under the prediction at tt,
-against a spread of about 10 % for 50 samples.
+different draws. The schematic of gm_cell is 20 % under the prediction at
+tt and 19 % at ss, against a spread of about 10 % for 50 samples.
 
 ## 7 Operating Range
 
 The DC bench was also run at the crossings of `benches/crossings.toml` with
 the input common mode at 1.35, 1.45 and 1.55 V
-(`coast-sizer characterise --corners-file benches/crossings.toml --mismatch ""
---vcmi 1.35 --jobs 3`, and likewise, at commit a92f2d2). The smallest margin
-is slow MOS with wcs passives at −40 °C and 2.375 V. There the tail drain is
-at 0.509 V with the input at 1.35 V, the tail keeps 12.69 µA of the 12.77 µA
-it carries at 1.45 V, and G changes by 0.1 %. The highest VCE over all
+(`coast-sizer bench gm_cell --corners-file benches/crossings.toml --mismatch ""
+--vcmi 1.35 --jobs 2 --out build/bench/crossings_vcmi1.35`, and likewise) on
+the schematic, on commit 0ed3c79 with this change's working tree, from
+05:19:42 to 05:19:52 UTC (3.0 to 3.6 s a run). The smallest margin is slow
+MOS with wcs passives at −40 °C and 2.375 V. There the tail drain is at
+0.509 V with the input at 1.35 V, the tail keeps 12.02 µA of the 12.09 µA it
+carries at 1.45 V, and G changes by 0.1 %. The highest VCE over all
 crossings is 0.894 V.
 
 ## 8 Known Limits
 
 - The mismatch runs at tt and ss cover the cell only.
-- gm_int is drawn, checked by DRC, LVS and extraction and compared with the
-  sizer through the ideal-element channel, but its own benches are not run.
+- The layout test cells were not extracted with this change, and DRC was
+  not run on the re-sized layouts.
 - Magic extracts no resistance in the wires to the npn13G2 terminals, so the
   collector, base and emitter tracks of the array are simulated with their
   capacitance only.
-- At ss the dummy HBTs, whose terminals are all on VSS, make ngspice report a
-  singular matrix during the operating point search. ngspice recovers by its
-  own stepping and the figures agree with the other corners' trends, but the
+- At ss the dummy HBTs of the extracted netlists, whose terminals are all on
+  VSS, make ngspice report a singular matrix during the operating point
+  search (the schematics leave the dummies out). ngspice recovers by dynamic
+  gmin stepping and the figures agree with the other corners' trends, but the
   warning stays in the logs.
