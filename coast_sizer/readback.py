@@ -77,6 +77,14 @@ TOLERANCES = {
     "mhz":  0.03,     # gate-line pole
 }
 
+# sizes of the built cells that the sizer carries its figures from
+SIZES = {
+    "gm":        ("n", "it_ua"),
+    "node_load": ("load_current_ua", "w_um", "l_um", "drop_v", "cmfb_ua", "steer"),
+    "cap_array": ("array_pf", "code0_scale", "lsb_scale", "drawn_code0_pf"),
+    "bias":      ("replica_ua",),
+}
+
 # measured in the node load's response run, not in its main deck
 RESPONSE = ("loop_gm_us", "loop_pole_mhz")
 
@@ -473,8 +481,12 @@ def load(path, corners=CORNERS):
         if not isinstance(data.get(section), dict):
             raise ReadbackError(f"cells file {path}: section '{section}' is missing")
     for name in CELLS:
-        if not isinstance(data["sizes"].get(name), dict):
+        built = data["sizes"].get(name)
+        if not isinstance(built, dict):
             raise ReadbackError(f"cells file {path}: sizes of {name} are missing")
+        for key in SIZES[KINDS[name]]:
+            if key not in built:
+                raise ReadbackError(f"cells file {path}: sizes of {name} lack {key}")
     for corner in corners:
         table = data["corners"].get(corner)
         if not isinstance(table, dict):

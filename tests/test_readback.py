@@ -436,3 +436,12 @@ def test_response_without_its_figure_fails(tmp_path):
     folder = _response_run(tmp_path, ["1e5 2e-4 0", "1e6 1.9e-4 -5", "1e7 1.0e-4 -50"])
     with pytest.raises(readback.ReadbackError):
         readback._response(folder, {"supply": 1e-4})
+
+
+@pytest.mark.parametrize("cell, key", [("node_load2", "drop_v"), ("node_load1", "cmfb_ua"),
+                                       ("cap_array_b2", "drawn_code0_pf"), ("gm_int", "n")])
+def test_cells_file_without_a_built_size_fails(tmp_path, cell, key):
+    data = _data()
+    del data["sizes"][cell][key]
+    with pytest.raises(readback.ReadbackError, match=f"sizes of {cell} lack {key}"):
+        readback.load(_written(tmp_path, data))

@@ -481,7 +481,7 @@ def test_resume_moves_a_built_point_just_past_a_bound(processes):
 
 def test_resume_fails_where_no_step_reaches_the_bounds(processes):
     characterised, built = _built_point()
-    with pytest.raises(problem.SizingError, match="size it afresh"):
+    with pytest.raises(problem.SizingError, match="no single or paired grid steps .* size it afresh"):
         problem.resume(processes, False, _phase_bounds(89.0), characterised, built, rounds=2)
 
 

@@ -657,30 +657,38 @@ def prepare(sample, channel, offset, models, copy):
                  chosen_groups, chosen, partition(subcircuits, chosen))
 
 
-def run(samples, out, spiceinit, workers=2):
-    """The shares of every group at each corner's worst sample."""
+def _model_copy(out, spiceinit):
+    """The run folder, the model copy in it, the kit's model folder and the ngspice start-up text."""
     out = Path(out)
     copy = out / "models"
     copy_models(copy)
-    models = model_folder()
-    startup = Path(spiceinit).read_text()
-    studies = [prepare(*worst(samples[corner]), models, copy) for corner in samples]
+    return out, copy, model_folder(), Path(spiceinit).read_text()
 
-    # every device on
+
+def _rerun(studies, keys, out, startup, workers):
+    """Each study with every device on, then once with each group of keys(study) off."""
     jobs = [Rerun(out / study.sample.name / "all", study.deck, study.cells, startup) for study in studies]
     for study, offsets in zip(studies, rerun_all(jobs, workers)):
         study.rerun_mv = reproduced(study.sample, offsets)[study.channel]
 
-    # one group off
-    jobs, owners = [], []
+    edits, jobs, owners = {}, [], []
     for study in studies:
-        for group in study.groups:
-            cells = switch_off(study.cells, study.chosen[group.key], f"{study.sample.name}/cells.spice")
-            jobs.append(Rerun(out / study.sample.name / group.key, study.deck, cells, startup))
-            owners.append((study, group.key))
+        for key in keys(study):
+            if (study.cells, key) not in edits:
+                edits[study.cells, key] = switch_off(study.cells, study.chosen[key],
+                                                     f"{study.sample.name}/cells.spice")
+            jobs.append(Rerun(out / study.sample.name / key, study.deck, edits[study.cells, key], startup))
+            owners.append((study, key))
     for (study, key), offsets in zip(owners, rerun_all(jobs, workers)):
         study.without_mv[key] = offsets[study.channel]
     return studies
+
+
+def run(samples, out, spiceinit, workers=2):
+    """The shares of every group at each corner's worst sample."""
+    out, copy, models, startup = _model_copy(out, spiceinit)
+    studies = [prepare(*worst(samples[corner]), models, copy) for corner in samples]
+    return _rerun(studies, lambda study: [group.key for group in study.groups], out, startup, workers)
 
 
 # ------------------------------------------------------------------------------
@@ -770,35 +778,14 @@ def corner_samples(samples, corner):
 
 def run_variance(samples, out, spiceinit, workers=2):
     """Each sample's I offset with every device on and with each group off."""
-    out = Path(out)
-    copy = out / "models"
-    copy_models(copy)
-    models = model_folder()
-    startup = Path(spiceinit).read_text()
+    out, copy, models, startup = _model_copy(out, spiceinit)
     studies = [prepare(sample, VARIANCE_CHANNEL, sample.offsets[VARIANCE_CHANNEL], models, copy)
                for sample in samples]
     seeds = [study.seed for study in studies]
     repeated = sorted({number for number in seeds if seeds.count(number) > 1})
     if repeated:
         raise SharesError(f"samples share the seeds {', '.join(map(str, repeated))}, so they repeat one draw")
-
-    # every device on
-    jobs = [Rerun(out / study.sample.name / "all", study.deck, study.cells, startup) for study in studies]
-    for study, offsets in zip(studies, rerun_all(jobs, workers)):
-        study.rerun_mv = reproduced(study.sample, offsets)[study.channel]
-
-    # one group off
-    edits, jobs, owners = {}, [], []
-    for study in studies:
-        for key in VARIANCE_GROUPS:
-            if (study.cells, key) not in edits:
-                edits[study.cells, key] = switch_off(study.cells, study.chosen[key],
-                                                     f"{study.sample.name}/cells.spice")
-            jobs.append(Rerun(out / study.sample.name / key, study.deck, edits[study.cells, key], startup))
-            owners.append((study, key))
-    for (study, key), offsets in zip(owners, rerun_all(jobs, workers)):
-        study.without_mv[key] = offsets[study.channel]
-    return studies
+    return _rerun(studies, lambda study: VARIANCE_GROUPS, out, startup, workers)
 
 
 def variance_data(studies, corner, runs, out, command):

@@ -208,11 +208,17 @@ def cell_noise(process, it, re_ohm, re_w_um, re_l_um, freq):
     return thermal + flicker
 
 
-def cell_offset(process, n, it, re_ohm, re_w_um, re_l_um):
-    """Input-referred offset sigma of a cell, V."""
+def cell_offset_parts(process, n, it, re_ohm, re_w_um, re_l_um):
+    """Input-referred offset sigma of a cell's HBT pair and of its Re halves, V."""
     hbt = np.sqrt(2) * process.vt * kit_terms().hbt_sigma / np.sqrt(n)
     half_sigma = rppd_sigma_array(re_w_um, re_l_um)
     resistor = np.asarray(it) * np.sqrt(2) * np.asarray(re_ohm) / 2 * half_sigma
+    return hbt, resistor
+
+
+def cell_offset(process, n, it, re_ohm, re_w_um, re_l_um):
+    """Input-referred offset sigma of a cell, V."""
+    hbt, resistor = cell_offset_parts(process, n, it, re_ohm, re_w_um, re_l_um)
     return np.sqrt(hbt**2 + resistor**2)
 
 

@@ -623,7 +623,7 @@ def offset(state, voltages, transimpedance):
 
 
 def offset_groups(state):
-    """Input-referred offset sigma of each device group at the chosen code, V.
+    """Input-referred offset sigma of each device group, V.
 
     The groups are those of the block's share study: the HBT pair of each
     cell, the Re halves of every cell and the load sources of every node.
@@ -634,11 +634,10 @@ def offset_groups(state):
     cell_weight = gmc.cell_weights(state.cells, state.gains, voltages, transimpedance)
     node_weight = gmc.node_weights(voltages, transimpedance)
     _, nodes = offset_sources(state)
-    process, result, resistors = state.process, {}, 0.0
+    result, resistors = {}, 0.0
     for element in state.cells:
         r = state.role[element.role]
-        hbt = math.sqrt(2) * process.vt * cell.kit_terms().hbt_sigma / np.sqrt(r["n"])
-        halves = r["it"] * math.sqrt(2) * r["re"] / 2 * cell.rppd_sigma_array(r["re_w"], r["re_l"])
+        hbt, halves = cell.cell_offset_parts(state.process, r["n"], r["it"], r["re"], r["re_w"], r["re_l"])
         result[f"hbt_{element.name}"] = hbt * np.sqrt(cell_weight[element.name][:, 0])
         resistors = resistors + halves**2 * cell_weight[element.name][:, 0]
     result["degeneration"] = np.sqrt(resistors)
@@ -1095,7 +1094,7 @@ def resume(processes, damping_cell, bound_list, characterised, values, rounds=60
         if not moved:
             break
     if best_violation > 0:
-        raise SizingError(f"the built point meets no bound set by single and paired grid steps (total violation "
+        raise SizingError(f"no single or paired grid steps from the built point meet every bound (total violation "
                           f"{best_violation:.3g} after {rounds} rounds); size it afresh with --fresh")
     objective = problem.evaluate(best[None, :], return_values_of=["F"])[0]
     return _outcome(problem, best, objective[None, :], True, seed=0, population=0, generations=0)
