@@ -213,6 +213,7 @@ sample count or a fault is added. The table below holds the measured runs.
 | `HOME=<empty folder> taskset -c 0,1 .ci/run` on a clean clone of commit c27647a | as above, with lpf_channel and lpf_iq generated on the schematic and the seven block benches at tt, ss and ff (315 runs, 150 mc and 150 psrr samples among them; `spec` 1183 s), pytest 694 passed, 29 expected misses, `signoff run` SIGNOFF OPEN with only pending rows failing | 32 min 28 s |
 | `HOME=<empty folder> taskset -c 0,1 .ci/run` on a clean clone of commit 6213fe8 | as above, with the block decks taking lpf_iq and its interface from one include (`spec` 1178 s, all 315 runs with `stepping` 0), pytest 701 passed, 29 expected misses, SIGNOFF OPEN with only pending rows failing | 31 min 16 s |
 | `HOME=<empty folder> taskset -c 0,1 .ci/run` on a clean clone of commit 3971fc2 | as above, with gm_int extracted, the read-back of the nine built cells (`make characterise`, 29 s, no figure moved), the sizing with the feedback and its loop (about 65 s), the node loads, arrays and gm cells at their new sizes (`spec` 1498 s, all 315 runs with `stepping` 0), pytest 896 passed, 26 expected misses, SIGNOFF OPEN with only pending rows failing | 41 min 50 s |
+| `HOME=<empty folder> taskset -c 0,1 .ci/run` on a clean clone of commit e965111 | as above, after the review mends (`spec` 1340 s, all 315 runs with `stepping` 0), pytest 900 passed, 26 expected misses, SIGNOFF OPEN with only pending rows failing | 38 min 3 s |
 
 The block's benches reach every operating point by Newton iteration alone
 (`optran 1 0 0 0 0 0` in each deck), from the nodesets of
