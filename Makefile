@@ -21,7 +21,7 @@ FITS         := build/models/fits.json
 SIZED        := build/design/lpf.json
 SERIAL       := OMP_NUM_THREADS=1 OPENBLAS_NUM_THREADS=1
 
-.PHONY: all setup build netlists layouts fits size proxy extract characterise round benches test pending clean
+.PHONY: all setup build netlists layouts fits size proxy extract characterise round benches test proof proof-size proof-short pending clean
 
 all: build fits size benches
 
@@ -150,6 +150,31 @@ benches: extract
 test: extract fits size characterise
 	$(PYTHON) -m pytest -q
 	signoff run signoff/lpf.toml -j $(JOBS)
+	$(MAKE) --no-print-directory proof JOBS=$(JOBS)
+
+# ------------------------------------------------------------------------------
+# Proof of the sizer
+# ------------------------------------------------------------------------------
+# The proof reads the signoff run just made and simulates what no bench
+# prints. Its short form is the worst_corner_swap fault's check: that fault
+# sizes its own copy into build/proof/sized and judges the worst corners
+# that the copy names.
+PROOF_DOC ?= build/doc/proof.md
+PROOF_RUN ?= the signoff run of the same make test
+
+proof: | .venv/installed
+	$(PYTHON) -m coast_sizer.cli proof --jobs $(JOBS) --doc $(PROOF_DOC) --run "$(PROOF_RUN)"
+
+PROOF_SIZED := build/proof/sized/design/lpf.json
+
+proof-size: | .venv/installed
+	$(SERIAL) $(PYTHON) -m coast_sizer.cli size --out build/proof/sized
+
+$(PROOF_SIZED): models/fits.json models/cells.json signoff/lpf.limits.toml $(wildcard coast_sizer/*.py coast_sizer/*/*.py) | .venv/installed
+	$(SERIAL) $(PYTHON) -m coast_sizer.cli size --out build/proof/sized
+
+proof-short: $(PROOF_SIZED)
+	$(PYTHON) -m coast_sizer.cli --design $(PROOF_SIZED) proof --short --jobs $(JOBS)
 
 pending:
 	@echo "signoff/pending, the items not met or not built yet:"

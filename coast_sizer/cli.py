@@ -7,7 +7,7 @@ import sys
 import time
 from pathlib import Path
 
-from coast_sizer import cellbench, cells, kit, proxy, readback, spice
+from coast_sizer import cellbench, cells, kit, proof, proxy, readback, spice
 from coast_sizer import design as design_file
 from coast_sizer.cells import lpf_bench, lpf_datasheet, lpf_shares
 from coast_sizer.filter import cell, emit, problem, sizing
@@ -178,6 +178,29 @@ def _datasheet(args):
     return 0
 
 
+def _proof(args):
+    if args.short:
+        outcome = proof.run_short(args.design, cells_folder=args.cells, folder=Path(args.runs) / "short",
+                                  workers=args.jobs, limits=args.corners_file)
+        print("\n".join(proof.lines(outcome)))
+        for item in outcome.misses:
+            print(f"proof: the sizer names {item.predicted} as the worst corner of "
+                  f"{item.figure[len(proof.PICK):]}, ngspice finds {item.simulated}")
+        return 1 if outcome.misses else 0
+
+    outcome = proof.run_full(args.design, args.points, signoff=args.signoff, folder=args.runs, workers=args.jobs,
+                             limits=args.corners_file, pending=args.pending, other_points=not args.chosen_only,
+                             cells_folder=args.cells)
+    print("\n".join(proof.lines(outcome)))
+    sources = (f"`{Path(args.design).as_posix()}`, `{Path(args.points).as_posix()}` and the signoff run in "
+               f"`{Path(args.signoff).as_posix()}`")
+    print(f"wrote {proof.write(outcome, args.doc, sources, args.made_by)}")
+    failed = proof.verdict(outcome)
+    for line in failed:
+        print(line, file=sys.stderr)
+    return 1 if failed else 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="coast-sizer")
     parser.add_argument("--design", default="design/lpf.json")
@@ -269,13 +292,29 @@ def main(argv=None):
                        help="the run that made the data, printed under each figure and table")
     sheet.set_defaults(run=_datasheet)
 
+    checking = commands.add_parser("proof", help="the sizer's predictions against ngspice")
+    checking.add_argument("--short", action="store_true",
+                          help="the worst-corner picks of the corner, gain and noise alone, on the committed cells")
+    checking.add_argument("--points", default="design/lpf_points.json", help="the other sized points")
+    checking.add_argument("--signoff", default=str(proof.SIGNOFF), help="signoff's build folder of the run")
+    checking.add_argument("--cells", default="cells", help="folder of the block's netlists, for the short form and the schematic read-back")
+    checking.add_argument("--runs", default=str(proof.RUNS), help="folder of the ngspice runs")
+    checking.add_argument("--doc", default="build/doc/proof.md")
+    checking.add_argument("--pending", default=str(proof.PENDING))
+    checking.add_argument("--chosen-only", action="store_true", help="leave out the other sized points")
+    checking.add_argument("--run", dest="made_by", default=None,
+                          help="the signoff run that made the figures, printed in the report")
+    checking.add_argument("--corners-file", default=str(kit.LIMITS))
+    checking.add_argument("--jobs", type=int, default=2)
+    checking.set_defaults(run=_proof)
+
     args = parser.parse_args(argv)
     args.argv = list(sys.argv[1:] if argv is None else argv)
     try:
         return args.run(args) or 0
     except (design_file.DesignError, cellbench.BenchError, spice.SimulationError, fit.FitError,
             flicker.FlickerError, problem.SizingError, proxy.ProxyError, lpf_shares.SharesError,
-            lpf_datasheet.DatasheetError, readback.ReadbackError) as error:
+            lpf_datasheet.DatasheetError, readback.ReadbackError, proof.ProofError) as error:
         print(f"coast-sizer: {error}", file=sys.stderr)
         return 2
 

@@ -16,7 +16,7 @@ cells, and P1 to P5 come from a review of the cell split by one reviewer
 who had no part in it. D1 to D5 come from the review of the block steps, and
 the cases B1 to B5 were found while the block's benches were brought to
 converge. The cases K1 to K7 were found while the built cells were read
-back into the sizer. Each finding is kept below with its
+back into the sizer, and T1 to T7 while the proof was built. Each finding is kept below with its
 failing case, its severity, the fix or the reason for none, and the test or
 run that covers it. A finding whose part is not built yet names the step of
 the plan that will carry its test.
@@ -88,8 +88,16 @@ The table below holds the findings R1 to R9.
        worst. The fault's build step re-runs the sizing in the copy.
      - The pick's unit tests in both orders for a max bound, a min bound
        and the corner window, where tt is never returned
-       (``test_worst_of_*`` in ``tests/test_sizer.py``). The proof's corner
-       names and the ``worst_corner_swap`` fault entry come with step 5.
+       (``test_worst_of_*`` in ``tests/test_sizer.py``). The design file
+       names the worst corner of every bounded figure
+       (``test_design_file_names_a_worst_corner_of_every_bound``,
+       ``test_worst_corners_follow_the_predictions``), and the proof picks
+       ngspice's worst on its own (``test_worst_found``,
+       ``test_corner_pick_*``, ``test_picks_of_a_swapped_name_fail`` in
+       ``tests/test_proof.py``). The ``worst_corner_swap`` fault of
+       ``signoff/lpf.toml`` sizes its patched copy and fails the short form
+       on four names (corner at codes 0 and 31, gain, noise); the corner at
+       the chosen code is a tie within 3 % and passes.
    * - R5
      - Wall time is about S + P/c, so 30 minutes on 8 cores can be
        102 minutes on 2, past the 60-minute limit.
@@ -272,8 +280,17 @@ by the fit step. The others name the step that will carry their test.
        (``test_trim_range_keeps_the_spare_at_every_corner``,
        ``test_narrower_trim_breaks_the_spare``). With the spare kept, the
        step is 1.70 % of the nominal array against the plan's 1.5 %, which
-       ``doc/sizing.md`` prints as a miss. Step 5 brings the tight proof
-       checks and the extreme-code runs.
+       ``doc/sizing.md`` prints as a miss (1.82 % against the 2 % bound
+       since issue 14). The proof holds the corner at the chosen code and
+       at codes 0 and 31 within 3 % and the noise within 10 %, and code 0
+       at ss and code 31 at ff against 950 and 1050 kHz (``relative``,
+       ``limit``; ``test_relative_bar``, ``test_limit_of_the_code_ends``).
+       On the schematic block the noise holds within 1.4 % and the ends
+       hold, but the corner misses the 3 % bar by up to 5 % at the chosen
+       point, because the sizer counts the extracted cells' node
+       capacitance; with the schematic cells read back its model lies
+       within 1.9 % (``doc/proof.md`` section 2, row ``sizer:proof``). The
+       untrimmed corner lies between two codes and is not simulated.
    * - R12
      - The kit's npn13G2 is a VBIC model with avalanche. At bcs and −40 °C
        the base current at VBE 0.75 V changes sign at VCE 1.47 V, so a
@@ -748,7 +765,13 @@ each.
      - high
      - The full proof is a step of ``.ci/run`` after ``signoff run``; the
        fault runs a short form that simulates the corner pick alone.
-     - Not built: the proof (issue 15).
+     - ``make proof`` runs after ``signoff run`` in ``make test`` and reads
+       its report; the fault's command is ``make proof-short``, which sizes
+       the copy first when the copy holds no sizing of its own, because
+       signoff runs the command on a clean copy without the build step.
+       Input tests: ``test_report_*``, ``test_broken_values_table_fails``,
+       ``test_broken_ac_log_fails``, ``test_broken_predictions_fail`` and
+       ``test_signoff_run_of_the_chosen_point``.
    * - D4
      - At ff's code 28 a step is 1.28 % of the capacitance, so a sizer 2 %
        off passes the 3 % corner bar while its code lands two steps from
@@ -756,9 +779,11 @@ each.
      - medium
      - Both pick the code nearest 1 MHz, and the codes must lie within the
        steps that the 3 % bar spans plus one.
-     - The ac bench picks the code nearest 1 MHz: 14, 2 and 29 at tt, ss
-       and ff on the schematic against the design file's 13, 2 and 28.
-       The comparison's test comes with the proof (issue 15).
+     - The proof's ``trim_code`` comparison: the ac bench picks 15, 4 and
+       30 on the schematic against the design file's 13, 2 and 28, within
+       the 3, 3 and 4 steps that the sizer's model gives
+       (``test_code_steps_of_the_chosen_point``,
+       ``test_code_gap_at_the_allowed_steps``, ``test_allowed_steps``).
    * - D5
      - The proof holds the supply current within 10 %, but until the built
        cells are read back the sizer predicts 0.26 mA a channel against the
@@ -767,9 +792,8 @@ each.
      - The read-back and the sized feedback come before the proof. The
        sizer now predicts 0.538 mA a channel at tt, and the op bench
        measures 0.536 mA.
-     - The op bench's supply current against ``doc/sizing.md`` at tt, ss
-       and ff in the run of ``signoff run signoff/lpf.toml --only spec -j
-       6``; the proof's own check comes with it.
+     - The proof holds the op bench's supply current within 10 % at tt,
+       ss and ff (0.26 to 1.0 % in ``doc/proof.md``).
 
 10 Cases found while building the block
 =======================================
@@ -937,3 +961,88 @@ sizing, layout, extraction and read-back were run.
        raised node_load1's feedback tail from 30 to 40 µA.
      - ``test_phase_margin`` and ``test_loop_against_the_sizers_model`` on
        both netlists, and the bench tables of ``doc/node_load.md``.
+
+12 Cases found while building the proof
+=======================================
+
+The cases below were found while the proof (``coast-sizer proof``) and the
+``worst_corner_swap`` fault were built and run on the schematic block.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - The proof's first draft took ngspice's worst corner from the
+       sizer's own pick (``problem.worst``), so the planted swap turned
+       both sides of the comparison and passed.
+     - high
+     - The proof picks ngspice's worst corner with its own margin and
+       pick (``proof.worst_found``).
+     - The ``worst_corner_swap`` fault, which fails four names in the
+       patched copy (``signoff run --only faults`` in a copy of the
+       project: PASS in 196 s on three cores), and ``test_worst_found``.
+   * - T2
+     - signoff runs a fault's command on a clean copy without the fault's
+       build step, so a short form that reads the copy's own sizing found
+       no design file there and failed on the clean copy.
+     - high
+     - ``make proof-short`` makes ``build/proof/sized`` when it is missing
+       or older than the sources; the fault's build step makes it again
+       from the patched code.
+     - The same faults run, clean and patched.
+   * - T3
+     - A supply ramp with a 100 ns step, tried to shorten the other
+       points' operating points, stopped with 'timestep too small' at ss
+       for the front's least-area end.
+     - low
+     - The proof keeps the block's 20 ns ramp (about 40 to 55 s a corner
+       on one core).
+     - The full proof run of ``doc/proof.md``.
+   * - T4
+     - On the schematic block the corner at the chosen code and at code 0
+       misses the project's 3 % bar (up to 5.0 % at the chosen point and
+       7.7 % at the cell-damped end), the sizer predicting low. The sizer
+       counts the node capacitance read back from the extracted cells
+       (about 750 to 1200 fF a node at tt), which the schematic cells
+       lack (300 to 760 fF).
+     - medium
+     - None in this issue: the bar is held again on the extracted block
+       (issue 16). The proof prints the model run with the schematic
+       cells read back, which lies 0.7 to 1.9 % above ngspice at every
+       code and corner.
+     - ``doc/proof.md`` section 2 and the row ``sizer:proof``.
+   * - T5
+     - The sizer takes its fitted overdrive for a load's saturation
+       voltage (0.25 V at tt for node_load1), while the PSP model reports
+       a vdss of about 0.175 V, so the predicted headroom lies 42 to
+       104 mV under ngspice's. The source-drain voltages agree within
+       21 mV.
+     - low
+     - None: the sizer's bound is conservative by that much. A fitted
+       saturation voltage would mend the figure.
+     - The proof's ``load_headroom_v`` and ``load_vsd_v`` comparisons,
+       and the row ``sizer:proof``.
+   * - T6
+     - A limit without a bound, a trim code that is not finite, a report
+       that holds a JSON list and a design file whose ``filter`` is no
+       table raised Python errors other than the proof's own, so the
+       command fell over with a traceback.
+     - medium
+     - Each is checked and fails with its message.
+     - ``test_limit_without_a_bound_fails``,
+       ``test_code_gap_of_a_non_finite_code_fails``,
+       ``test_report_that_holds_a_list_fails``,
+       ``test_predictions_of_a_garbled_filter_fail``.
+   * - T7
+     - The pending row named a miss wherever its key stood inside the
+       row's text, so a key inside a longer key counted as listed.
+     - low
+     - A key is listed only as a word of its own or by a word with ``*``
+       that matches it.
+     - ``test_unlisted_misses``.

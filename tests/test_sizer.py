@@ -500,3 +500,78 @@ def test_committed_design_is_the_built_point():
     table = json.loads(Path("design/lpf.json").read_text())
     assert table["filter"]["variables"] == built
     assert table["characterisation"]["sha256"] == characterised["stamp"]["sha256"]
+
+
+# ------------------------------------------------------------------------------
+# Operating point, worst corners and the front's ends, for the proof
+# ------------------------------------------------------------------------------
+def test_operating_point_vce_against_hand_calculation(sized):
+    # the input cell's base sits at the interface's 1.45 V and its collector
+    # at the node's 1.45 V, so its VCE at rest is its VBE at It per side
+    _, _, _, _, _, states = sized
+    for corner, state in states.items():
+        role = state.role["gm_cell"]
+        vbe = cell.hbt_point(state.process, role["n"], role["it"], 0.7)[2][0]
+        point = problem.operating_point(state)
+        assert point["vce_v"]["XINA"] == pytest.approx(problem.VCM_OUT - (1.45 - vbe), abs=1e-12)
+        assert 0.5 < point["vce_v"]["XINA"] < 0.8
+        assert set(point["vce_v"]) == {"XINA", "XFBA", "XINTA", "XINB", "XFBB", "XINTB"}
+
+
+def test_operating_point_headroom_is_the_source_drain_voltage_less_the_overdrive(sized):
+    _, _, _, _, _, states = sized
+    state = states["tt"]
+    point = problem.operating_point(state)
+    load = state.loads[0]
+    vsd = state.process.corner.vdd - load["drop"][0] - problem.VCM_OUT
+    assert point["load_vsd_v"]["A1"] == pytest.approx(vsd)
+    assert point["load_headroom_v"]["A1"] == pytest.approx(vsd - load["overdrive"][0])
+    assert point["node_cm_v"] == {node: problem.VCM_OUT for node in gmc.NODES}
+
+
+@pytest.mark.parametrize("values, low, high, expected", [
+    ({"tt": 0.62, "ss": 0.55, "ff": 0.72}, None, 1.2, "ff"),
+    ({"ff": 0.72, "ss": 0.55, "tt": 0.62}, None, 1.2, "ff"),
+    ({"tt": 0.62, "ss": 0.55, "ff": 0.72}, 0.25, None, "ss"),
+    ({"ff": 0.72, "ss": 0.55, "tt": 0.62}, 0.25, None, "ss"),
+])
+def test_operating_figures_pick_the_extremes_in_both_orders(values, low, high, expected):
+    predicted = {corner: {"op_vce_max_v": value, "op_vce_min_v": value} for corner, value in values.items()}
+    key = "op_vce_max_v" if high is not None else "op_vce_min_v"
+    assert problem.worst({corner: figures[key] for corner, figures in predicted.items()}, low, high).corner \
+        == expected
+
+
+def test_operating_figures_of_one_corner():
+    point = {"vce_v": {"XINA": 0.60, "XINTA": 0.70}, "load_headroom_v": {"A1": 0.30, "A2": 0.20},
+             "node_cm_v": {"A1": 1.44, "A2": 1.47}}
+    figures = problem.operating_figures(point)
+    assert figures == {"op_vce_max_v": 0.70, "op_vce_min_v": 0.60, "op_load_headroom_v": 0.20,
+                       "op_node_cm_v": 1.47}
+
+
+def test_design_file_names_a_worst_corner_of_every_bound():
+    table = json.loads(Path("design/lpf.json").read_text())
+    named = table["filter"]["worst"]
+    bounded = [key for key, _, bound in sizing.REPORT_FIGURES if bound] + list(problem.OP_BOUNDS)
+    assert sorted(named) == sorted(bounded)
+    assert named["f3db_code0_khz"] == "ss" and named["f3db_code31_khz"] == "ff" and named["noise_uv"] == "ss"
+
+
+def test_worst_corners_follow_the_predictions():
+    bound_list = problem.bounds()
+    predicted = json.loads(Path("design/lpf.json").read_text())["filter"]["predicted"]
+    swapped = {corner: dict(figures) for corner, figures in predicted.items()}
+    swapped["tt"]["noise_uv"], swapped["ss"]["noise_uv"] = predicted["ss"]["noise_uv"], predicted["tt"]["noise_uv"]
+    assert sizing.worst_corners(predicted, bound_list)["noise_uv"] == "ss"
+    assert sizing.worst_corners(swapped, bound_list)["noise_uv"] == "tt"
+
+
+def test_points_file_holds_both_ends_of_each_damping_choice():
+    points = json.loads(Path("design/lpf_points.json").read_text())["points"]
+    assert sorted(points) == ["cell_least_area", "cell_least_current", "rppd_least_area", "rppd_least_current"]
+    for name, entry in points.items():
+        assert entry["design"]["filter"]["damping"] == entry["damping"] == name.split("_")[0]
+        assert set(entry["design"]["filter"]["predicted"]) == {"tt", "ss", "ff"}
+    rppd = [points["rppd_least_area"], points["rppd_least_current"]]
+    assert rppd[0]["area_um2"] <= rppd[1]["area_um2"] and rppd[1]["idd_ma"] <= rppd[0]["idd_ma"]

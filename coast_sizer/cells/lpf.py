@@ -19,6 +19,29 @@ CELLS = (
     ("XFB",  "gm_cell", "VBN", "output", 1, -1),
     ("XINT", "gm_int",  "VBI", "node1",  2, +1),
 )
+BIASES  = {cell: bias for _, cell, bias, *_ in CELLS}
+DAMPING = ("rppd", "cell")
+
+
+def damping_kind(design):
+    """The design's damping choice; a file without one holds the built rppd resistors."""
+    kind = design.filter.get("damping", "rppd")
+    if kind not in DAMPING:
+        raise DesignError(f"{design.path}: filter.damping is neither {' nor '.join(DAMPING)}: {kind!r}")
+    return kind
+
+
+def damping_cell(design):
+    """Cell of the damping role and the bias line of its tail."""
+    roles = design.filter.get("roles")
+    name = roles.get("damping") if isinstance(roles, dict) else None
+    if not isinstance(name, str):
+        raise DesignError(f"{design.path}: filter.roles.damping names no cell: {name!r}")
+    design.cell(name)
+    if name not in BIASES:
+        raise DesignError(f"{design.path}: damping cell '{name}' has no bias line; "
+                          f"the biased cells are {', '.join(BIASES)}")
+    return name, BIASES[name]
 
 
 def damping(design, biquad):
@@ -55,10 +78,18 @@ def biquad_lines(design, biquad, source, second):
         target = first if node == 1 else second
         outputs = target[::-1] if sign > 0 else target
         text.append(f"{instance}{biquad} {' '.join(nets[control])} {' '.join(outputs)} {bias} VSS {cell}")
-    resistor = damping(design, biquad)
+
+    # A damping cell senses node 1 and drives it with outputs straight, which
+    # makes it a conductance across the node like the resistor it replaces.
+    if damping_kind(design) == "cell":
+        cell, bias = damping_cell(design)
+        text.append(f"XQ{biquad} {' '.join(first)} {' '.join(first)} {bias} VSS {cell}")
+    else:
+        resistor = damping(design, biquad)
+        text.append(f"XRQ{biquad} {' '.join(first)} VSS rppd w={_um(resistor['w_um'])} l={_um(resistor['l_um'])}")
+
     lower = biquad.lower()
     text += [
-        f"XRQ{biquad} {' '.join(first)} VSS rppd w={_um(resistor['w_um'])} l={_um(resistor['l_um'])}",
         f"XL{biquad}1 {' '.join(first)} VCM VBC VDD VSS node_load1",
         f"XL{biquad}2 {' '.join(second)} VCM VBC VDD VSS node_load2",
         f"XC{biquad}1 {' '.join(first)} {BITS} VSS cap_array_{lower}1",

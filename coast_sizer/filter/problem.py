@@ -779,6 +779,55 @@ def bias_figures(state, peak, vcm_in):
 
 
 # ------------------------------------------------------------------------------
+# Operating point as .op sees it
+# ------------------------------------------------------------------------------
+OP_VCE_INSTANCES = {"in": "XIN", "fb": "XFB", "int": "XINT", "q": "XQ"}
+
+
+def operating_point(state, vcm_in=VCM_IN[1]):
+    """VCE of every cell, headroom of every load and common mode of every node, at rest.
+
+    The bounds of bias_figures add the signal swing and the common-mode
+    tolerance; these are the values at the nominal interface without signal,
+    for candidate 0, as an operating point of the schematic gives them. A
+    load's headroom is its source-drain voltage beyond its overdrive, which
+    the sizer takes for the saturation voltage.
+    """
+    vce, vsd, headroom, common_mode = {}, {}, {}, {}
+    for element in state.cells:
+        base = vcm_in if element.source is None else VCM_OUT
+        r = state.role[element.role]
+        vbe = cell.hbt_point(state.process, r["n"], r["it"], 0.7)[2][0]
+        role, biquad = element.name.split("_")
+        vce[OP_VCE_INSTANCES[role] + biquad] = float(VCM_OUT - (base - vbe))
+    for node, load in state.loads.items():
+        name = gmc.NODES[node]
+        vsd[name] = float(state.process.corner.vdd - load["drop"][0] - VCM_OUT)
+        headroom[name] = vsd[name] - float(load["overdrive"][0])
+        common_mode[name] = VCM_OUT
+    return {"vce_v": vce, "load_vsd_v": vsd, "load_headroom_v": headroom, "node_cm_v": common_mode}
+
+
+OP_BOUNDS = {
+    # figure                low                      high
+    "op_vce_max_v":        (None,                    HBT_VCE_V[1]),
+    "op_vce_min_v":        (HBT_VCE_V[0],            None),
+    "op_load_headroom_v":  (MOS_SATURATION_MARGIN,   None),
+    "op_node_cm_v":        (VCM_OUT - VCM_OUT_TOL,   VCM_OUT + VCM_OUT_TOL),
+}
+
+
+def operating_figures(point):
+    """The extremes of an operating point that the sizer's bounds judge."""
+    return {
+        "op_vce_max_v":        max(point["vce_v"].values()),
+        "op_vce_min_v":        min(point["vce_v"].values()),
+        "op_load_headroom_v":  min(point["load_headroom_v"].values()),
+        "op_node_cm_v":        max(point["node_cm_v"].values(), key=lambda value: abs(value - VCM_OUT)),
+    }
+
+
+# ------------------------------------------------------------------------------
 # Every corner
 # ------------------------------------------------------------------------------
 def evaluate(x, processes, damping_cell, characterised=None):
@@ -976,6 +1025,7 @@ class Outcome:
     runs: list = None       # seed, feasible, current, area, evaluations of every run behind it
     characterised: dict = None
     fresh: object = None    # NSGA-II's own choice, where the point resumes from the built sizes
+    ends: dict = None       # index vectors of the front's least current and least area
 
 
 def _problem_class():
@@ -1033,10 +1083,30 @@ def optimise(processes, damping_cell, bound_list, seed=1, population=80, generat
 
     start = population_x[chosen].copy()
     if feasible.any():
+        members = population_x[front_mask]
         start, polished = polish(problem, start, objective[chosen])
         front = np.vstack([front, polished[None, :]])
-        front = front[_front(front, np.ones(len(front), dtype=bool))]
-    return _outcome(problem, start, front, bool(feasible.any()), seed, population, generations)
+        members = np.vstack([members, start[None, :]])
+        kept = _front(front, np.ones(len(front), dtype=bool))
+        front, members = front[kept], members[kept]
+    else:
+        # no feasible member: the ends of the front that ignores the bounds
+        kept = _front(objective, np.ones(len(objective), dtype=bool))
+        front_all, members = objective[kept], population_x[kept]
+    ends_from = front if feasible.any() else front_all
+    ends = {"least_current": members[int(np.argmin(ends_from[:, 0]))].copy(),
+            "least_area": members[int(np.argmin(ends_from[:, 1]))].copy()}
+    outcome = _outcome(problem, start, front, bool(feasible.any()), seed, population, generations)
+    outcome.ends = ends
+    return outcome
+
+
+def point_outcome(processes, damping_cell, bound_list, characterised, index):
+    """The outcome of one point of the index grids, feasible or not."""
+    problem = _problem_class()(processes, damping_cell, bound_list, characterised)
+    _, constraint = problem.evaluate(np.asarray(index)[None, :], return_values_of=["F", "G"])
+    feasible = bool(np.maximum(constraint, 0).sum() <= 0)
+    return _outcome(problem, np.asarray(index), np.zeros((0, 2)), feasible, seed=0, population=0, generations=0)
 
 
 def _outcome(problem, start, front, feasible, seed, population, generations):
