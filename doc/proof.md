@@ -344,4 +344,6 @@ The least area end of the front with cell damping draws 0.8287 mA a channel at t
 - `cell_least_area/f3db_code0_khz/ff/3%`: error -7.664 %
 - `cell_least_area/f3db_code31_khz/ff/3%`: error -4.458 %
 
+Every proof run reached its operating point by Newton iteration alone.
+
 The chosen point is judged on the schematic netlist of the signoff run in build/signoff/lpf.
