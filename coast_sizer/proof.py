@@ -669,10 +669,24 @@ def simulate(title, cells, corners_inc, predicted, corners, folder, noise, worke
     return {name: measured(folder / name, figures[name], cells, noise) for name in corners}
 
 
-def other_point(name, table, corners, folder, workers):
-    """A point of the front: its own netlists, operating points from a supply ramp, then the proof runs."""
+def other_point(name, table, corners, folder, workers, notes):
+    """A point of the front on its own netlists.
+
+    Newton iteration starts from the block benches' nodesets of the chosen
+    point, which lie close enough for the front's ends; where a run of the
+    point fails to converge from them, every corner's operating point is
+    found again from a supply ramp.
+    """
     folder = Path(folder)
     design, cells = point_cells(table, folder)
+    try:
+        runs = simulate(f"proof of {name}", cells, CORNERS_INC, table["filter"]["predicted"], corners,
+                        folder / "runs", noise=True, workers=workers)
+        notes.append(f"The point {name} reached its operating points from the chosen point's nodesets.")
+        return runs
+    except ProofError as error:
+        notes.append(f"The point {name} did not converge from the chosen point's nodesets ({error}); its "
+                     "operating points were found from a supply ramp.")
     try:
         points = lpf_bench.operating_points(design, corners, folder / "cells", folder / "corners", workers)
     except (spice.SimulationError, design_file.DesignError) as error:
@@ -764,7 +778,7 @@ def run_full(design_path, points_path, signoff=SIGNOFF, folder=RUNS, workers=2, 
         for name, entry in points.items():
             where = f"{points_path}: {name}"
             point_predicted, point_named = predictions(entry.get("design"), where, names)
-            runs[name] = other_point(name, entry["design"], corners, Path(folder) / name, workers)
+            runs[name] = other_point(name, entry["design"], corners, Path(folder) / name, workers, notes)
             comparisons += ac_comparisons(name, point_predicted, runs[name], names)
             comparisons += gain_comparisons(name, point_predicted,
                                             {corner: runs[name][corner]["gain_code_db"] for corner in names}, names)
@@ -869,7 +883,8 @@ def markdown(outcome, sources, made_by=None):
         "I/Q gain sigma and the trim code that the ac bench's search picked. It simulates what no bench "
         "prints, on the netlist that signoff judged: the -3 dB corner at the sizer's code and at codes 0 "
         "and 31, and the operating point at the sizer's code. Each other sized point gets netlists of its "
-        "own, an operating point reached from a supply ramp, and .ac and .noise at every corner.",
+        "own and .ac and .noise at every corner, from the chosen point's nodesets or, where Newton iteration "
+        "fails from them, from operating points that a supply ramp finds.",
         "",
         f"The corner is held within {100 * CORNER_CUSTOMER:g} % (the customer's bar) and "
         f"{100 * CORNER_PROJECT:g} % (the project's), the noise within {100 * NOISE_CUSTOMER:g} % and "

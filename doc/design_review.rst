@@ -1001,9 +1001,15 @@ The cases below were found while the proof (``coast-sizer proof``) and the
        points' operating points, stopped with 'timestep too small' at ss
        for the front's least-area end.
      - low
-     - The proof keeps the block's 20 ns ramp (about 40 to 55 s a corner
-       on one core).
-     - The full proof run of ``doc/proof.md``.
+     - The proof starts Newton iteration for every other point from the
+       chosen point's nodesets, which converged at every corner with no
+       stepping and gave the corners and noise of the ramp within 0.1 %
+       (1045, 1052 and 1035 kHz for the least-area end), and keeps the block's
+       20 ns ramp only where that fails. The proof took 9 min on two cores
+       with ramps and about a quarter of that without.
+     - The full proof run of ``doc/proof.md``,
+       ``test_other_point_starts_from_the_chosen_nodesets`` and
+       ``test_other_point_falls_back_to_a_supply_ramp``.
    * - T4
      - On the schematic block the corner at the chosen code and at code 0
        misses the project's 3 % bar (up to 5.0 % at the chosen point and

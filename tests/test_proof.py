@@ -5,6 +5,7 @@ import copy
 import json
 import math
 import shutil
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -678,3 +679,43 @@ def test_code_steps_of_the_chosen_point(chosen):
         gap = proof.code_gap("chosen", corner, predicted[corner]["code"], BENCH_CODES[corner], allowed[corner])
         assert gap.passed
         assert gap.error == 2
+
+
+# ------------------------------------------------------------------------------
+# 9 Operating points of the other points
+# ------------------------------------------------------------------------------
+def _fake_point(monkeypatch, tmp_path, first_fails):
+    calls = []
+
+    def simulate(title, cells, corners_inc, predicted, corners, folder, noise, workers):
+        calls.append(Path(corners_inc).name)
+        if first_fails and len(calls) == 1:
+            raise proof.ProofError("ngspice reported a failure: no convergence")
+        return {"tt": {"source": Path(corners_inc).name}}
+
+    def point_cells(table, folder):
+        Path(folder).mkdir(parents=True)
+        return "design", Path(folder) / "cells.spice"
+
+    monkeypatch.setattr(proof, "point_cells", point_cells)
+    monkeypatch.setattr(proof, "simulate", simulate)
+    monkeypatch.setattr(proof.lpf_bench, "operating_points", lambda *args, **kwargs: {"tt": {}})
+    monkeypatch.setattr(proof.lpf_bench, "corner_lines", lambda *args: ["* corner file"])
+    notes = []
+    table = {"filter": {"predicted": {}}}
+    runs = proof.other_point("rppd_least_area", table, {"tt": None}, tmp_path / "point", 1, notes)
+    return runs, calls, notes
+
+
+def test_other_point_starts_from_the_chosen_nodesets(monkeypatch, tmp_path):
+    runs, calls, notes = _fake_point(monkeypatch, tmp_path, first_fails=False)
+    assert calls == ["lpf_corners.inc"]
+    assert runs["tt"]["source"] == "lpf_corners.inc"
+    assert "from the chosen point's nodesets" in notes[0]
+
+
+def test_other_point_falls_back_to_a_supply_ramp(monkeypatch, tmp_path):
+    runs, calls, notes = _fake_point(monkeypatch, tmp_path, first_fails=True)
+    assert calls == ["lpf_corners.inc", "lpf_corners.inc"]
+    assert (tmp_path / "point" / "lpf_corners.inc").read_text() == "* corner file\n"
+    assert "supply ramp" in notes[0]
