@@ -21,6 +21,7 @@ SIGNOFF     = Path("build/signoff/lpf")
 RUNS        = Path("build/proof")
 PENDING     = Path("signoff/pending")
 PENDING_KEY = "sizer:proof"
+SIGNOFF_TOML = Path("signoff/lpf.toml")
 DUT_INC     = Path("benches/lpf_dut.inc")
 CORNERS_INC = Path("benches/lpf_corners.inc")
 CODES       = 32
@@ -346,6 +347,23 @@ def unlisted(misses, reason):
 # ------------------------------------------------------------------------------
 # Decks
 # ------------------------------------------------------------------------------
+def spice_options(path=SIGNOFF_TOML):
+    """The simulator options that signoff gives every bench, so the proof runs as the benches do."""
+    import tomllib
+
+    path = Path(path)
+    if not path.is_file():
+        raise ProofError(f"{path} does not exist")
+    try:
+        data = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise ProofError(f"{path} is not TOML: {error}") from None
+    options = data.get("spice", {}).get("options") if isinstance(data.get("spice"), dict) else None
+    if not isinstance(options, str) or not options.strip():
+        raise ProofError(f"{path} sets no [spice] options")
+    return options.strip()
+
+
 def _ac_lines(code, name, table=None):
     lines = [f"alterparam trim_code = {code}", "reset", "ac dec 40 10k 10meg",
              "let dbi = db(v(outp_i) - v(outn_i))",
@@ -380,7 +398,7 @@ def deck(title, cells, corners_inc, code, noise):
                     "noise v(outp_i, outn_i) vdi dec 20 10k 1meg",
                     "let vn_uv = 1e6*inoise_total", 'echo "vn_uv = $&vn_uv"']
     control += [".endc", ".end"]
-    body = [f"* {title}", ".options pivtol=1e-15", f".include {Path(cells).resolve().as_posix()}",
+    body = [f"* {title}", f".options {spice_options()}", f".include {Path(cells).resolve().as_posix()}",
             f".include {Path(corners_inc).resolve().as_posix()}",
             "VDD   vdd 0 {vdd}", "VCODE code 0 {trim_code}", "RCODE code 0 1meg", "VDI   di 0 0 ac 1",
             *dut.splitlines(), *control]

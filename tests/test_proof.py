@@ -719,3 +719,15 @@ def test_other_point_falls_back_to_a_supply_ramp(monkeypatch, tmp_path):
     assert calls == ["lpf_corners.inc", "lpf_corners.inc"]
     assert (tmp_path / "point" / "lpf_corners.inc").read_text() == "* corner file\n"
     assert "supply ramp" in notes[0]
+
+
+def test_decks_take_the_benches_simulator_options(tmp_path):
+    assert proof.spice_options() == "pivtol=1e-15"
+    assert ".options pivtol=1e-15" in proof.deck("proof", "cells.spice", "corners.inc", 13, noise=False)
+    for text, message in (("", "sets no"), ("[spice]\noptions = 1\n", "sets no"), ("[spice\n", "is not TOML")):
+        path = tmp_path / "lpf.toml"
+        path.write_text(text)
+        with pytest.raises(proof.ProofError, match=message):
+            proof.spice_options(path)
+    with pytest.raises(proof.ProofError, match="does not exist"):
+        proof.spice_options(tmp_path / "none.toml")
