@@ -234,6 +234,7 @@ sample count or a fault is added. The table below holds the measured runs.
 | `HOME=<empty folder> taskset -c 0,1 .ci/run` on a clean clone of commit 3971fc2 | as above, with gm_int extracted, the read-back of the nine built cells (`make characterise`, 29 s, no figure moved), the sizing with the feedback and its loop (about 65 s), the node loads, arrays and gm cells at their new sizes (`spec` 1498 s, all 315 runs with `stepping` 0), pytest 896 passed, 26 expected misses, SIGNOFF OPEN with only pending rows failing | 41 min 50 s |
 | `HOME=<empty folder> taskset -c 0,1 .ci/run` on a clean clone of commit e965111 | as above, after the review mends (`spec` 1340 s, all 315 runs with `stepping` 0), pytest 900 passed, 26 expected misses, SIGNOFF OPEN with only pending rows failing | 38 min 3 s |
 | `HOME=<empty folder> taskset -c 0,1 .ci/run` on a clean clone of commit 53fff47 | as above, with the `worst_corner_swap` fault (two sizings and two short proofs, 228 s) and `make proof` after `signoff run`, whose other sized points then took a supply ramp each (about 9 min), `spec` 1368 s, pytest 1123 passed, 26 expected misses, SIGNOFF OPEN with only pending rows failing, the proof failing on no miss that `sizer:proof` does not name | 49 min 52 s |
+| `HOME=<empty folder> taskset -c 0,1 .ci/run` on a clean clone of commit 361411d | as above, with the front's ends started from the chosen point's nodesets and the proof decks taking the simulator options of `signoff/lpf.toml`, `spec` 1394 s, `faults` 245 s, pytest 1126 passed, 26 expected misses in 10 min 23 s, SIGNOFF OPEN with only pending rows failing, the proof's 230 comparisons with 44 misses, none of them outside `sizer:proof` | 44 min 29 s |
 
 The block's benches reach every operating point by Newton iteration alone
 (`optran 1 0 0 0 0 0` in each deck), from the nodesets of
